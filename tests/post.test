@@ -1,0 +1,135 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set script [file join [file dirname [file normalize [info script]]] .. scripts post.tcl]
+
+# a wrdata file of vref and the kick drive, one exponential recovery per kick
+proc kick_record {path kicks tau {offsets {}}} {
+    set handle [open $path w]
+    set period 125e-9
+    set start 1e-6
+    set stop [expr {$start + $period * [llength $kicks] + 2e-6}]
+    for {set index 0} {$index <= 20000} {incr index} {
+        set time [expr {$stop * $index / 20000.0}]
+        set vref 1.07
+        set drive 0.0
+        set kick 0
+        foreach step $kicks {
+            set edge [expr {$start + $kick * $period}]
+            if {$time >= $edge} {
+                set offset [expr {[llength $offsets] ? [lindex $offsets $kick] : 0.0}]
+                set vref [expr {$vref - $step * exp(-($time - $edge) / $tau) + $offset * ($time >= $edge + 90e-9 && $time < $edge + $period)}]
+                if {$time < $edge + 60e-9} {
+                    set drive 3.3
+                }
+            }
+            incr kick
+        }
+        puts $handle [format "%.9e %.9e %.9e %.9e" $time $vref $time $drive]
+    }
+    close $handle
+}
+
+proc value_of {text name} {
+    if {![regexp "$name = (\\S+)" $text -> value]} {
+        error "no $name in: $text"
+    }
+    return $value
+}
+
+proc run_post {kind folder} {
+    global script
+    exec tclsh $script $kind $folder 2>@1
+}
+
+test post-kick-known {one kick with a 10 ns time constant settles in 52.7 ns} -setup {
+    set folder [makeDirectory kick_known]
+    kick_record [file join $folder kick.txt] {0.097} 10e-9
+} -body {
+    set settle [value_of [run_post kick $folder] settle_ns]
+    expr {abs($settle - 52.68) < 0.3}
+} -result 1
+
+test post-kick-two {a record with two kicks is refused} -setup {
+    set folder [makeDirectory kick_two]
+    kick_record [file join $folder kick.txt] {0.097 0.097} 10e-9
+} -body {
+    run_post kick $folder
+} -returnCodes error -match glob -result {*expected one kick, found 2*}
+
+test post-kick-missing {a missing record is refused} -setup {
+    set folder [makeDirectory kick_missing]
+} -body {
+    run_post kick $folder
+} -returnCodes error -match glob -result {*cannot read*}
+
+test post-main-order-a {a 2 mV error on the third kick is found} -setup {
+    set folder [makeDirectory main_a]
+    kick_record [file join $folder main.txt] {0.097 0.097 0.097 0.097 0.097 0.097 0.097 0.097 0.097 0.097} 10e-9 {0 0 -0.002 0 0 0 0 0 0 -0.001}
+} -body {
+    format %.2f [value_of [run_post main $folder] bit_error_mv]
+} -result 2.00
+
+test post-main-order-b {a 2 mV error on the last kick is found} -setup {
+    set folder [makeDirectory main_b]
+    kick_record [file join $folder main.txt] {0.097 0.097 0.097 0.097 0.097 0.097 0.097 0.097 0.097 0.097} 10e-9 {0 0 -0.001 0 0 0 0 0 0 -0.002}
+} -body {
+    format %.2f [value_of [run_post main $folder] bit_error_mv]
+} -result 2.00
+
+test post-main-nine {a conversion with nine kicks is refused} -setup {
+    set folder [makeDirectory main_nine]
+    kick_record [file join $folder main.txt] {0.097 0.097 0.097 0.097 0.097 0.097 0.097 0.097 0.097} 10e-9
+} -body {
+    run_post main $folder
+} -returnCodes error -match glob -result {*expected ten kicks, found 9*}
+
+# vref disturbed by each toggle of fast, then by a kick
+proc mode_record {path steps taus} {
+    lassign $steps raiseStep lowerStep kickStep
+    lassign $taus raiseTau lowerTau kickTau
+    set handle [open $path w]
+    for {set index 0} {$index <= 14000} {incr index} {
+        set time [expr {$index * 1e-9}]
+        set vref 1.07
+        set drive [expr {($time >= 2e-6 && $time < 6e-6) ? 1.2 : 0.0}]
+        set connect [expr {$time >= 10e-6 ? 3.3 : 0.0}]
+        if {$time >= 2e-6 && $time < 6e-6} {
+            set vref [expr {$vref + $raiseStep * exp(-($time - 2e-6) / $raiseTau)}]
+        } elseif {$time >= 6e-6 && $time < 10e-6} {
+            set vref [expr {$vref + $lowerStep * exp(-($time - 6e-6) / $lowerTau)}]
+        } elseif {$time >= 10e-6} {
+            set vref [expr {$vref - $kickStep * exp(-($time - 10e-6) / $kickTau)}]
+        }
+        puts $handle [format "%.9e %.9e %.9e %.9e %.9e %.9e" $time $vref $time $drive $time $connect]
+    }
+    close $handle
+}
+
+test post-mode-raise {a slow recovery after fast rises sets the switch time} -setup {
+    set folder [makeDirectory mode_raise]
+    mode_record [file join $folder mode.txt] {0.01 0.002 0.097} {100e-9 20e-9 100e-9}
+} -body {
+    set text [run_post mode $folder]
+    list [format %.0f [value_of $text switch_ns]] [format %.0f [value_of $text kick_settle_ns]]
+} -result {300 527}
+
+test post-mode-lower {a slow recovery after fast falls sets the switch time} -setup {
+    set folder [makeDirectory mode_lower]
+    mode_record [file join $folder mode.txt] {0.002 -0.01 0.097} {20e-9 100e-9 100e-9}
+} -body {
+    format %.0f [value_of [run_post mode $folder] switch_ns]
+} -result 300
+
+test post-mode-quiet {toggles that stay within 0.5 mV take no time} -setup {
+    set folder [makeDirectory mode_quiet]
+    mode_record [file join $folder mode.txt] {0.0003 -0.0003 0.097} {20e-9 20e-9 100e-9}
+} -body {
+    format %.0f [value_of [run_post mode $folder] switch_ns]
+} -result 0
+
+test post-unknown {an unknown figure kind is refused} -body {
+    run_post noise [temporaryDirectory]
+} -returnCodes error -match glob -result {*usage*}
+
+cleanupTests
