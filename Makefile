@@ -14,7 +14,8 @@ all: netlists
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
-xschem/npn_array.sch: xschem/npn_array.tcl
+# cells typed out by a script of their own
+xschem/%.sch: xschem/%.tcl xschem/schematic.tcl
 	tclsh $<
 
 build/netlist/%.spice: xschem/%.sch

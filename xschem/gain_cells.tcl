@@ -1,0 +1,58 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [info script]] schematic.tcl]
+namespace import schematic::*
+
+schematic::begin gain_cells {vdd vss vd2 pb nb v1a v1 vbga vbg} "two square-root gain cells, G = 2 in each"
+
+group "cell 1 tail and output pair"
+pmos MP1T1 s1 pb vdd vdd 2u 4u 1 "four pb units feed 4 Ib"
+pmos MP1T2 s1 pb vdd vdd 2u 4u 1
+pmos MP1T3 s1 pb vdd vdd 2u 4u 1
+pmos MP1T4 s1 pb vdd vdd 2u 4u 1
+pmos M1A x1 vd2 s1 s1 1.82u 12u 1 "M1 over A1 = 3.3, at G = 2"
+pmos M1B y1 v1 s1 s1 2.63u 12u 1 "keeps the 1.45 ratio of M2 to M1"
+nmos MN1S1 x1 nb vss vss 5u 40u 1 "two nb units sink 2 Ib"
+nmos MN1S2 x1 nb vss vss 5u 40u 1
+nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
+
+group "cell 1 amplifier"
+pmos MP1A t1 pb vdd vdd 2u 4u 1
+pmos MP1X v1a x1 t1 t1 4u 4u 1 "x1 drives the inverting side"
+pmos MP1Y m1 y1 t1 t1 4u 4u 1
+nmos MN1O v1a m1 vss vss 4u 8u 1
+nmos MN1M m1 m1 vss vss 4u 8u 1
+mim C1 x1 v1a 20e-6 20e-6 "600 fF across the amplifier splits the poles"
+
+group "cell 2 input pair"
+pmos MP2I1 s2i pb vdd vdd 2u 4u 1
+pmos MP2I2 s2i pb vdd vdd 2u 4u 1
+pmos M2A da vd2 s2i s2i 6.2u 12u 1 "0.3 V overdrive at 27 C"
+pmos M2B db v1 s2i s2i 16.8u 12u 1 "wide enough to split the tail evenly, 0.16 V at -25 C"
+nmos MN2A da da vss vss 20u 40u 1 "long and wide for matching, near 0.77 V"
+nmos MN2B db db vss vss 20u 40u 1
+
+group "cell 2 output pair"
+pmos MP2O1 s2o pb vdd vdd 2u 4u 1 "four pb units feed 4 Ib"
+pmos MP2O2 s2o pb vdd vdd 2u 4u 1
+pmos MP2O3 s2o pb vdd vdd 2u 4u 1
+pmos MP2O4 s2o pb vdd vdd 2u 4u 1
+pmos M2C x2 vd2 s2o s2o 1.82u 12u 1 "gain knob: M2C and M2D 2% narrower give 1% more total gain"
+pmos M2D y2 vbg s2o s2o 4.93u 12u 1 "M2B over A2 = 3.4, at G = 2"
+nmos MN2S1 x2 da vss vss 20u 40u 1 "two copies of MN2A set G = 2"
+nmos MN2S2 x2 da vss vss 20u 40u 1
+nmos MN2D1 y2 y2 vss vss 20u 40u 1
+nmos MN2D2 y2 y2 vss vss 20u 40u 1
+
+group "cell 2 amplifier"
+pmos MP2A t2 pb vdd vdd 2u 4u 1
+pmos MP2X vbga x2 t2 t2 4u 4u 1 "x2 drives the inverting side"
+pmos MP2Y m2 y2 t2 t2 4u 4u 1
+nmos MN2O vbga m2 vss vss 4u 8u 1
+nmos MN2M m2 m2 vss vss 4u 8u 1
+mim C2 x2 vbga 20e-6 20e-6 "600 fF, the filter on vbga adds its own zero"
+
+group "wire loads"
+wire_load cw_v1 v1 10f
+wire_load cw_vd2 vd2 10f
+
+schematic::end
