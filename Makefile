@@ -14,7 +14,8 @@ all: netlists
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
-# cells typed out by a script of their own
+# cells typed out by a script of their own; the schematic is committed beside it
+.PRECIOUS: xschem/%.sch
 xschem/%.sch: xschem/%.tcl xschem/schematic.tcl
 	tclsh $<
 

@@ -8,7 +8,7 @@ x1 vd1 vd2 0 npn_array
 xpb pb pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
 vib pb pbs 0
 bpb pbs 0 i=1u*((temper+273.15)/300.15)**0.9
-xnb nb nb 0 0 sg13_hv_nmos w=5u l=40u ng=1 m=1
+xnb nb nb 0 0 sg13_hv_nmos w=10u l=20u ng=1 m=1
 bnb vdd nb i=1u*((temper+273.15)/300.15)**0.9
 
 * filter stand-in on vbga

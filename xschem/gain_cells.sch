@@ -37,25 +37,25 @@ C {devices/lab_pin.sym} 860 110 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l23 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 820 140 0 0 {name=l24 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 860 140 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 140 0 0 {name=M1A l=12u w=1.82u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 140 0 0 {name=M1A l=12u w=2.91u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 110 0 1 {name=l26 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1140 170 0 1 {name=l27 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1100 140 0 0 {name=l28 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 1140 140 0 1 {name=l29 sig_type=std_logic lab=s1}
 T {M1 over A1 = 3.3, at G = 2} 1100 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 140 0 0 {name=M1B l=12u w=2.63u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 140 0 0 {name=M1B l=12u w=4.21u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 110 0 1 {name=l30 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l31 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 1380 140 0 0 {name=l32 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 1420 140 0 1 {name=l33 sig_type=std_logic lab=s1}
 T {keeps the 1.45 ratio of M2 to M1} 1380 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 140 0 0 {name=MN1S1 l=40u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 140 0 0 {name=MN1S1 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 110 0 1 {name=l34 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 140 0 0 {name=l36 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1700 140 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {two nb units sink 2 Ib} 1660 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 140 0 0 {name=MN1S2 l=40u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 140 0 0 {name=MN1S2 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 110 0 1 {name=l38 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1980 170 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 140 0 0 {name=l40 sig_type=std_logic lab=nb}

@@ -9,10 +9,10 @@ pmos MP1T1 s1 pb vdd vdd 2u 4u 1 "four pb units feed 4 Ib"
 pmos MP1T2 s1 pb vdd vdd 2u 4u 1
 pmos MP1T3 s1 pb vdd vdd 2u 4u 1
 pmos MP1T4 s1 pb vdd vdd 2u 4u 1
-pmos M1A x1 vd2 s1 s1 1.82u 12u 1 "M1 over A1 = 3.3, at G = 2"
-pmos M1B y1 v1 s1 s1 2.63u 12u 1 "keeps the 1.45 ratio of M2 to M1"
-nmos MN1S1 x1 nb vss vss 5u 40u 1 "two nb units sink 2 Ib"
-nmos MN1S2 x1 nb vss vss 5u 40u 1
+pmos M1A x1 vd2 s1 s1 2.91u 12u 1 "M1 over A1 = 3.3, at G = 2"
+pmos M1B y1 v1 s1 s1 4.21u 12u 1 "keeps the 1.45 ratio of M2 to M1"
+nmos MN1S1 x1 nb vss vss 10u 20u 1 "two nb units sink 2 Ib"
+nmos MN1S2 x1 nb vss vss 10u 20u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
 group "cell 1 amplifier"

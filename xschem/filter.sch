@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {triode 0.5u/25u with its gate on vdd: 320 kOhm and 98 kHz at tt} 0 -160 0 0 0.2 0.2 {}
+T {gate on vdd costs no current, and mobility and overdrive move the pole only 73 to 101 kHz over the corners} 0 -130 0 0 0.2 0.2 {}
+T {small bypass switch, so its charge on opening is about 0.3 mV on c_filt} 200 100 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=vbg}
+C {devices/iopin.sym} -300 -40 0 0 {name=p4 lab=vfilt}
+C {devices/iopin.sym} -300 -20 0 0 {name=p5 lab=byp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR l=25u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vfilt}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MB l=25u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=byp}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=vfilt}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C_FILT model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=l9 sig_type=std_logic lab=vfilt}
+C {devices/lab_pin.sym} 400 30 0 1 {name=l10 sig_type=std_logic lab=vss}
