@@ -1,57 +1,32 @@
-buffer settling after a 1 pF kick, fast mode
+gelref kick_fast: one 1 pF kick at 2 us from the operating point, fast mode
+.include $ROOT/bench/harness.spice
+.include $ROOT/bench/kick.spice
+.include $ROOT/bench/op_hint.spice
 
-.param mode=1
-.param tkick=1.5u
+vsup vdd 0 {vdd}
+vfast fast_drive 0 {vddd}
 
-* supplies
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-vlogic logic 0 {vddd}
+* hold released at 1.998 us, kick connected at 2 us, both with 1 ns edges
+vhold hold_drive 0 pwl(0 {vdd} 1.998u {vdd} 1.999u 0)
+vconn conn_drive 0 pwl(0 0 2u 0 2.001u {vdd})
 
-* mode select through a kit cell on its own supply
-vrequest request 0 {mode*vddd}
-xdriver fast request logic 0 sg13g2_buf_1
-xshift vdd 0 vddd fast fast_hv fast_hvb 0 good level_shifter
-
-* core stand-in: ib sink, and vbg through the filter resistance onto c_filt
-ibias ibias 0 1u
-vbg vbg 0 1.07
-rfilter vbg vinp 300k
-xfilter vinp 0 cap_cmim w=57.74u l=57.74u
-
-xbuffer vdd 0 vinp vout vout ibias fast_hv fast_hvb buffer
-xdecouple vout 0 cap_cmim w=81.65u l=81.65u
-
-* kick: 1 pF held at 0 V, released, then shared onto vout
-xkick kick 0 cap_cmim w=25.82u l=25.82u
-xground kick ground_on 0 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xconnect vout connect kick 0 sg13_hv_nmos w=4u l=0.45u ng=1
-vground ground_on 0 pwl(0 {vdd} {tkick-3n} {vdd} {tkick-2n} 0)
-vconnect connect 0 pwl(0 0 {tkick} 0 {tkick+1n} {vdd})
-
+.save v(vref) v(conn) i(vsup) i(vlogic) @q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
 .control
 set num_threads=1
-save v(vout) v(connect) i(vdd) i(vddd)
-tran 0.1n 3u 0 1n
-wrdata kick.txt v(vout) v(connect)
-
-let final=0
-let tlast=-1
-let supply=1
-let shifter=1
-meas tran final avg v(vout) from=2.9u to=3u
-let error=abs(v(vout)-final)
-meas tran tlast when error=0.5m fall=last
-meas tran supply avg i(vdd) from=0.5u to=1.4u
-meas tran shifter avg i(vddd) from=0.5u to=1.4u
-
-if tlast > 1.5u
-  let settle=(tlast-1.5u)*1e9
-  echo "settle_ns = $&settle"
+tran 0.1n 3.5u
+if length(time) < 100
+  echo "kick_fast: transient did not run"
+  quit 1
 end
-if supply < 0
-  let idle=-(supply+shifter)*1e6
-  echo "idd_ua = $&idle"
-end
+let ib = 16e6*@q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
+let ib_end = ib[length(ib)-1]
+echo "ib_ua = $&ib_end"
+
+* idle current from both supplies, before the kick
+meas tran isup avg i(vsup) from=1u to=1.9u
+meas tran ilogic avg i(vlogic) from=1u to=1.9u
+let idd = -1e6*(isup+ilogic)
+echo "idd_ua = $&idd"
+wrdata kick.txt v(vref) v(conn)
 .endc
 .end

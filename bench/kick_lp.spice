@@ -1,57 +1,56 @@
-buffer settling after a 1 pF kick, low-power mode
+gelref kick_lp: one 1 pF kick at 2 us from the operating point, low-power mode
+.include $ROOT/bench/harness.spice
+.include $ROOT/bench/kick.spice
+.include $ROOT/bench/op_hint.spice
 
-.param mode=0
-.param tkick=2u
+vsup vdd 0 {vdd}
+vfast fast_drive 0 0
 
-* supplies
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-vlogic logic 0 {vddd}
+* hold released at 1.998 us, kick connected at 2 us, both with 1 ns edges
+vhold hold_drive 0 pwl(0 {vdd} 1.998u {vdd} 1.999u 0)
+vconn conn_drive 0 pwl(0 0 2u 0 2.001u {vdd})
 
-* mode select through a kit cell on its own supply
-vrequest request 0 {mode*vddd}
-xdriver fast request logic 0 sg13g2_buf_1
-xshift vdd 0 vddd fast fast_hv fast_hvb 0 good level_shifter
-
-* core stand-in: ib sink, and vbg through the filter resistance onto c_filt
-ibias ibias 0 1u
-vbg vbg 0 1.07
-rfilter vbg vinp 300k
-xfilter vinp 0 cap_cmim w=57.74u l=57.74u
-
-xbuffer vdd 0 vinp vout vout ibias fast_hv fast_hvb buffer
-xdecouple vout 0 cap_cmim w=81.65u l=81.65u
-
-* kick: 1 pF held at 0 V, released, then shared onto vout
-xkick kick 0 cap_cmim w=25.82u l=25.82u
-xground kick ground_on 0 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xconnect vout connect kick 0 sg13_hv_nmos w=4u l=0.45u ng=1
-vground ground_on 0 pwl(0 {vdd} {tkick-3n} {vdd} {tkick-2n} 0)
-vconnect connect 0 pwl(0 0 {tkick} 0 {tkick+1n} {vdd})
-
+.save v(vref) v(conn) i(vsup) i(vlogic) @q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
++ @n.xdut.xbuf.xmtail.nsg13_hv_pmos[ids] @n.xdut.xbuf.xmtail_fast.nsg13_hv_pmos[ids]
++ @n.xdut.xbuf.xmsinka.nsg13_hv_nmos[ids] @n.xdut.xbuf.xmsinka_fast.nsg13_hv_nmos[ids]
++ @n.xdut.xbuf.xmfeed.nsg13_hv_pmos[ids] @n.xdut.xbuf.xmfast_p.nsg13_hv_pmos[ids]
++ @n.xdut.xbuf.xmloadb.nsg13_hv_pmos[ids]
 .control
 set num_threads=1
-save v(vout) v(connect) i(vdd) i(vddd)
-tran 0.2n 7u 0 2n
-wrdata kick.txt v(vout) v(connect)
-
-let final=0
-let tlast=-1
-let supply=1
-let shifter=1
-meas tran final avg v(vout) from=6.8u to=7u
-let error=abs(v(vout)-final)
-meas tran tlast when error=0.5m fall=last
-meas tran supply avg i(vdd) from=0.5u to=1.9u
-meas tran shifter avg i(vddd) from=0.5u to=1.9u
-
-if tlast > 2u
-  let settle=(tlast-2u)*1e9
-  echo "settle_ns = $&settle"
+tran 0.1n 4u
+if length(time) < 100
+  echo "kick_lp: transient did not run"
+  quit 1
 end
-if supply < 0
-  let idle=-(supply+shifter)*1e6
-  echo "idd_ua = $&idle"
-end
+let ib = 16e6*@q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
+let ib_end = ib[length(ib)-1]
+echo "ib_ua = $&ib_end"
+
+* idle current from both supplies, before the kick
+meas tran isup avg i(vsup) from=1u to=1.9u
+meas tran ilogic avg i(vlogic) from=1u to=1.9u
+let idd = -1e6*(isup+ilogic)
+echo "idd_ua = $&idd"
+
+* branch currents of the idle low-power state, at 1.9 us
+let i_tail = 1e6*abs(@n.xdut.xbuf.xmtail.nsg13_hv_pmos[ids])
+let i_tail_fast = 1e6*abs(@n.xdut.xbuf.xmtail_fast.nsg13_hv_pmos[ids])
+let i_sink = 1e6*abs(@n.xdut.xbuf.xmsinka.nsg13_hv_nmos[ids])
+let i_sink_fast = 1e6*abs(@n.xdut.xbuf.xmsinka_fast.nsg13_hv_nmos[ids])
+let i_feed = 1e6*abs(@n.xdut.xbuf.xmfeed.nsg13_hv_pmos[ids])
+let i_fast_bias = 1e6*abs(@n.xdut.xbuf.xmfast_p.nsg13_hv_pmos[ids])
+let i_load = 1e6*abs(@n.xdut.xbuf.xmloadb.nsg13_hv_pmos[ids])
+let i_supply = -1e6*i(vsup)
+let i_logic = -1e6*i(vlogic)
+meas tran lp_supply find i_supply at=1.9u
+meas tran lp_logic find i_logic at=1.9u
+meas tran lp_buffer_tail find i_tail at=1.9u
+meas tran lp_fast_tail find i_tail_fast at=1.9u
+meas tran lp_buffer_sink find i_sink at=1.9u
+meas tran lp_fast_sink find i_sink_fast at=1.9u
+meas tran lp_fast_feed find i_feed at=1.9u
+meas tran lp_fast_mirror find i_fast_bias at=1.9u
+meas tran lp_output_load find i_load at=1.9u
+wrdata kick.txt v(vref) v(conn)
 .endc
 .end

@@ -1,5 +1,6 @@
 gelref mode: fast raised at 2 us and lowered at 6 us, then a kick at 10 us in low-power mode
 .include $ROOT/bench/harness.spice
+.include $ROOT/bench/op_hint.spice
 .include $ROOT/bench/kick.spice
 
 vsup vdd 0 {vdd}

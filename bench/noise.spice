@@ -1,5 +1,6 @@
 gelref noise: output noise from 10 Hz to 10 MHz, fast mode
 .include $ROOT/bench/harness.spice
+.include $ROOT/bench/op_hint.spice
 
 vsup vdd 0 {vdd} ac 1
 vfast fast_drive 0 {vddd}

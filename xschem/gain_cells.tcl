@@ -10,13 +10,16 @@ pmos MP1T2 s1 pb vdd vdd 2u 4u 1
 pmos MP1T3 s1 pb vdd vdd 2u 4u 1
 pmos MP1T4 s1 pb vdd vdd 2u 4u 1
 pmos M1A x1 vd2 s1 s1 2.91u 12u 1 "M1 over A1 = 3.3, at G = 2"
-pmos M1B y1 v1 s1 s1 4.21u 12u 1 "keeps the 1.45 ratio of M2 to M1"
+pmos M1B y1 v1 s1 s1 4.6u 12u 1 "sets g1 = 2.9 with M1A; 0.2u wider gives about 0.25 more"
 nmos MN1S1 x1 nb vss vss 10u 20u 1 "two nb units sink 2 Ib"
 nmos MN1S2 x1 nb vss vss 10u 20u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
 group "cell 1 amplifier"
-pmos MP1A t1 pb vdd vdd 2u 4u 1
+pmos MP1A1 t1 pb vdd vdd 2u 4u 1 "four pb units: the amplifier slews its load faster than the pair slews x1, else a kick leaves a limit cycle"
+pmos MP1A2 t1 pb vdd vdd 2u 4u 1
+pmos MP1A3 t1 pb vdd vdd 2u 4u 1
+pmos MP1A4 t1 pb vdd vdd 2u 4u 1
 pmos MP1X v1a x1 t1 t1 4u 4u 1 "x1 drives the inverting side"
 pmos MP1Y m1 y1 t1 t1 4u 4u 1
 nmos MN1O v1a m1 vss vss 4u 8u 1
@@ -37,14 +40,17 @@ pmos MP2O2 s2o pb vdd vdd 2u 4u 1
 pmos MP2O3 s2o pb vdd vdd 2u 4u 1
 pmos MP2O4 s2o pb vdd vdd 2u 4u 1
 pmos M2C x2 vd2 s2o s2o 1.82u 12u 1 "gain knob: M2C and M2D 2% narrower give 1% more total gain"
-pmos M2D y2 vbg s2o s2o 4.93u 12u 1 "M2B over A2 = 3.4, at G = 2"
+pmos M2D y2 vbg s2o s2o 5.6u 12u 1 "sets g2 = 2.67, which puts the least box TC near vbg = 1.02 V at tt"
 nmos MN2S1 x2 da vss vss 20u 40u 1 "two copies of MN2A set G = 2"
 nmos MN2S2 x2 da vss vss 20u 40u 1
 nmos MN2D1 y2 y2 vss vss 20u 40u 1
 nmos MN2D2 y2 y2 vss vss 20u 40u 1
 
 group "cell 2 amplifier"
-pmos MP2A t2 pb vdd vdd 2u 4u 1
+pmos MP2A1 t2 pb vdd vdd 2u 4u 1 "four pb units: the amplifier slews its load faster than the pair slews x2, else a kick leaves a limit cycle"
+pmos MP2A2 t2 pb vdd vdd 2u 4u 1
+pmos MP2A3 t2 pb vdd vdd 2u 4u 1
+pmos MP2A4 t2 pb vdd vdd 2u 4u 1
 pmos MP2X vbga x2 t2 t2 4u 4u 1 "x2 drives the inverting side"
 pmos MP2Y m2 y2 t2 t2 4u 4u 1
 nmos MN2O vbga m2 vss vss 4u 8u 1

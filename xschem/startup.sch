@@ -9,7 +9,7 @@ T {injection holds Ib near the reference until the leg takes over} 400 -160 0 0 
 T {current into nb pulls d2 low, so the amplifier raises the leg meanwhile} 400 -130 0 0 0.2 0.2 {}
 T {weak nmos: stopped falls only once running is within 0.8 V of vdd} 1000 -160 0 0 0.2 0.2 {}
 T {two diodes: hold rises below about 2.4 V at tt, 2.6 V at slow_cold} 0 680 0 0 0.2 0.2 {}
-T {Ib/4 into 0.29 pF gives about 2 to 3 us of delay} 1000 680 0 0 0.2 0.2 {}
+T {about Ib/8 into 0.87 pF gives about 7 us of delay at tt, past the overshoot of the filter and the low-power buffer} 1000 680 0 0 0.2 0.2 {}
 T {long first inverter limits the crowbar current on the slow ramp} 1400 680 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=vss}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 820 570 0 1 {name=l65 sig_type=std_logic lab=hold_tail}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l66 sig_type=std_logic lab=vdd_sense}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MD l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MD l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l70 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l71 sig_type=std_logic lab=delay}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 1220 570 0 1 {name=l77 sig_type=std_logic lab=delay}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l78 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CD model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CD model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 170 0 1 {name=l81 sig_type=std_logic lab=delay}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MI1P l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
