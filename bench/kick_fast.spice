@@ -1,19 +1,20 @@
-gelref kick_fast: one 1 pF kick at 2 us from the operating point, fast mode
+gelref kick_fast: power-up, then one 1 pF kick at 30 us, fast mode
 .include $ROOT/bench/harness.spice
 .include $ROOT/bench/kick.spice
-.include $ROOT/bench/op_hint.spice
 
-vsup vdd 0 {vdd}
+* a 10 us supply ramp reaches the running state as the product does, where .op alone does not
+vsup supply 0 pwl(0 0 10u {vdd})
+rsup supply vdd 1
 vfast fast_drive 0 {vddd}
 
-* hold released at 1.998 us, kick connected at 2 us, both with 1 ns edges
-vhold hold_drive 0 pwl(0 {vdd} 1.998u {vdd} 1.999u 0)
-vconn conn_drive 0 pwl(0 0 2u 0 2.001u {vdd})
+* hold released at 29.998 us, kick connected at 30 us, both with 1 ns edges
+vhold hold_drive 0 pwl(0 {vdd} 29.998u {vdd} 29.999u 0)
+vconn conn_drive 0 pwl(0 0 30u 0 30.001u {vdd})
 
 .save v(vref) v(conn) i(vsup) i(vlogic) @q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
 .control
 set num_threads=1
-tran 0.1n 3.5u
+tran 0.1n 33.5u 28u
 if length(time) < 100
   echo "kick_fast: transient did not run"
   quit 1
@@ -23,8 +24,8 @@ let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
 
 * idle current from both supplies, before the kick
-meas tran isup avg i(vsup) from=1u to=1.9u
-meas tran ilogic avg i(vlogic) from=1u to=1.9u
+meas tran isup avg i(vsup) from=29u to=29.9u
+meas tran ilogic avg i(vlogic) from=29u to=29.9u
 let idd = -1e6*(isup+ilogic)
 echo "idd_ua = $&idd"
 wrdata kick.txt v(vref) v(conn)

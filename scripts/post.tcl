@@ -66,8 +66,10 @@ proc mode {} {
     }
 
     set switch 0.0
+    # a window stops 10 ns before the next event, whose switch starts to conduct before
+    # its drive crosses half swing
     foreach from [lrange $events 0 1] to [lrange $events 1 2] {
-        lassign [measure::window $times $vref $from $to] windowTimes windowValues
+        lassign [measure::window $times $vref $from [expr {$to - 10e-9}]] windowTimes windowValues
         set switch [expr {max($switch, [measure::settle_time $windowTimes $windowValues $from 0.5e-3 0.0])}]
     }
     figure switch_ns [expr {$switch * 1e9}]
