@@ -1,31 +1,22 @@
-gelref dcop: operating point in fast mode at the bench temperature
+gelref dcop: operating point in fast mode after a 10 us supply ramp
 .include $ROOT/bench/harness.spice
 
-vsup vdd 0 {vdd}
+* .op and a temperature sweep both found non-running states under mismatch, where a
+* transient from a supply ramp runs; the operating point is taken at 29 to 30 us
+vsup supply 0 pwl(0 0 10u {vdd})
+rsup supply vdd 1
 vfast fast_drive 0 {vddd}
 
+.save v(vref) @q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
 .control
 set num_threads=1
-save v(vref) @q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
-
-* .op alone does not find the running state of the core's high-impedance nodes under
-* mismatch; a sweep of temperature from -25 C to the bench temperature carries the
-* solution from a point where it converges, and its last point is the operating point
-let t_end = $temp
-let t_step = (t_end + 25) / 10
-if t_step < 0.5
-  let t_step = 1
-  let t_end = -24
-end
-dc temp -25 $&t_end $&t_step
-let n = length(v(vref))
-if n < 2
-  echo "dcop: the temperature sweep did not complete"
+tran 20n 30u
+if length(time) < 100
+  echo "dcop: transient did not run"
   quit 1
 end
-let ib = 16e6*@q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic][n-1]
-echo "ib_ua = $&ib"
-let vref = v(vref)[n-1]
-echo "vref_v = $&vref"
+let ib = 16e6*@q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
+meas tran ib_ua avg ib from=29u to=30u
+meas tran vref_v avg v(vref) from=29u to=30u
 .endc
 .end
