@@ -11,7 +11,7 @@ vfast fast_drive 0 {vddd}
 vhold hold_drive 0 pwl(0 {vdd} 29.998u {vdd} 29.999u 0)
 vconn conn_drive 0 pwl(0 0 30u 0 30.001u {vdd})
 
-.save v(vref) v(conn) i(vsup) i(vlogic) @q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
+.save v(vref) v(conn) i(vsup) i(vlogic) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
 .control
 set num_threads=1
 tran 0.1n 33.5u 28u
@@ -19,7 +19,7 @@ if length(time) < 100
   echo "kick_fast: transient did not run"
   quit 1
 end
-let ib = 16e6*@q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
+let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
 let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
 

@@ -8,7 +8,7 @@ vfast fast_drive 0 {vddd}
 .control
 set num_threads=1
 op
-let ib = 16e6*@q.xdut.xcore.xnpn.xq2_1.qnpn13g2[ic]
+let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
 echo "ib_ua = $&ib"
 noise v(vref) vsup dec 20 10 10meg
 setplot noise2

@@ -1,0 +1,17 @@
+* the core with its loops brought out, loaded by the buffer and c_dec in fast mode;
+* each loop-gain bench drives one probe with ac 1 and leaves the others closed
+vdd vdd 0 {vdd}
+xcore vdd 0 vfilt ibuf good_hv ao ag v1a v1 vbga vbg core_loops
+xbuf vdd 0 vfilt vref vref ibuf vdd 0 buffer
+xcdec vref 0 cap_cmim w=81.6u l=81.6u
+
+* probes, driver side first
+vprobe_bias ao ag dc 0 ac {ac_bias}
+vprobe_cell1 v1a v1 dc 0 ac {ac_cell1}
+vprobe_cell2 vbga vbg dc 0 ac {ac_cell2}
+
+* .op alone does not find the running state of the high-impedance nodes; these node sets
+* start it there and gmin = 1e-10 lets it converge (Ib 0.3% low at tt)
+.option gmin=1e-10
+.nodeset v(xcore.pb)={vdd-1.03} v(xcore.nb)=0.77 v(ao)=1.27 v(ag)=1.27
+.nodeset v(v1a)=0.75 v(v1)=0.75 v(vbga)=1.02 v(vbg)=1.02 v(vfilt)=1.02 v(vref)=1.02
