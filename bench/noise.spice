@@ -1,16 +1,20 @@
 gelref noise: output noise from 10 Hz to 10 MHz, fast mode
-.include $ROOT/bench/harness.spice
-.include $ROOT/bench/op_hint.spice
+* the core and the buffer with c_dec, without the level shifter, which carries no signal here
+.include $ROOT/netlist/core.spice
+.param ac_bias=0 ac_cell1=0 ac_cell2=0
+.include $ROOT/bench/open_core.spice
 
-vsup vdd 0 {vdd} ac 1
-vfast fast_drive 0 {vddd}
+* an input for the noise analysis, off the circuit; only the output noise is read
+vnoise_in noise_in 0 dc 0 ac 1
+rnoise_in noise_in 0 1meg
 
 .control
 set num_threads=1
+save all @q.xcore.xnpn.xq2_1.qnpn13g2[ic]
 op
-let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+let ib = 16e6*@q.xcore.xnpn.xq2_1.qnpn13g2[ic]
 echo "ib_ua = $&ib"
-noise v(vref) vsup dec 20 10 10meg
+noise v(vref) vnoise_in dec 20 10 10meg
 setplot noise2
 let vn = 1e6*onoise_total
 echo "vn_uv = $&vn"
