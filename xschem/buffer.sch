@@ -166,13 +166,18 @@ C {devices/lab_pin.sym} 1420 1070 0 1 {name=l113 sig_type=std_logic lab=foldb}
 C {devices/lab_pin.sym} 1420 1130 0 1 {name=l114 sig_type=std_logic lab=foldb_sw}
 C {devices/lab_pin.sym} 1380 1100 0 0 {name=l115 sig_type=std_logic lab=fast_hv}
 C {devices/lab_pin.sym} 1420 1100 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {wire loads} 0 1250 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1340 0 0 {name=cw_nf m=1 value=20f lvs_ignore=open}
-C {devices/lab_pin.sym} 0 1310 0 0 {name=l117 sig_type=std_logic lab=nf}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 280 1340 0 0 {name=cw_pf m=1 value=20f lvs_ignore=open}
-C {devices/lab_pin.sym} 280 1310 0 0 {name=l119 sig_type=std_logic lab=pf}
-C {devices/lab_pin.sym} 280 1370 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 560 1340 0 0 {name=cw_ibias m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 560 1310 0 0 {name=l121 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 560 1370 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {mode-switch charge} 0 1250 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1340 0 0 {name=CCOMP model=cap_cmim w=4.55e-6 l=4.55e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1310 0 0 {name=l117 sig_type=std_logic lab=vinp}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l118 sig_type=std_logic lab=fast_hvb}
+T {32 fF: fast_hvb moves by vdd against the tail step, which the pair's gate couples onto c_filt} -20 1385 0 0 0.15 0.15 {}
+T {wire loads} 0 1490 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 1580 0 0 {name=cw_nf m=1 value=20f lvs_ignore=open}
+C {devices/lab_pin.sym} 0 1550 0 0 {name=l119 sig_type=std_logic lab=nf}
+C {devices/lab_pin.sym} 0 1610 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 280 1580 0 0 {name=cw_pf m=1 value=20f lvs_ignore=open}
+C {devices/lab_pin.sym} 280 1550 0 0 {name=l121 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} 280 1610 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 560 1580 0 0 {name=cw_ibias m=1 value=10f lvs_ignore=open}
+C {devices/lab_pin.sym} 560 1550 0 0 {name=l123 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 560 1610 0 0 {name=l124 sig_type=std_logic lab=vss}

@@ -41,6 +41,9 @@ nmos Mswitch_sinka folda fast_hv folda_sw vss 20u 0.45u 2
 nmos Msinkb_fast foldb_sw nf vss vss 254u 2u 127
 nmos Mswitch_sinkb foldb fast_hv foldb_sw vss 20u 0.45u 2
 
+group "mode-switch charge"
+mim CCOMP vinp fast_hvb 4.55e-6 4.55e-6 "32 fF: fast_hvb moves by vdd against the tail step, which the pair's gate couples onto c_filt"
+
 group "wire loads"
 wire_load cw_nf nf 20f
 wire_load cw_pf pf 20f
