@@ -14,6 +14,27 @@ save v(xcore.xloops.vd1) v(xcore.xloops.vd2) v(xcore.v1) v(xcore.vbg) v(xcore.xl
 + @n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vth]
 + @n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vth]
 + @n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vth]
++ @n.xcore.xloops.xptat.xm1.nsg13_hv_pmos[vds] @n.xcore.xloops.xptat.xm1.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xptat.xm2.nsg13_hv_pmos[vds] @n.xcore.xloops.xptat.xm2.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xptat.xmt1.nsg13_hv_pmos[vds] @n.xcore.xloops.xptat.xmt1.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xptat.xma1.nsg13_hv_pmos[vds] @n.xcore.xloops.xptat.xma1.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xptat.xma2.nsg13_hv_pmos[vds] @n.xcore.xloops.xptat.xma2.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xmp1t1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp1t1.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xmp1x.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp1x.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xmp1y.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp1y.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xmp2i1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp2i1.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xmp2o1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp2o1.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xmp2x.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp2x.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xmp2y.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp2y.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xptat.xmn2.nsg13_hv_nmos[vds] @n.xcore.xloops.xptat.xmn2.nsg13_hv_nmos[vdss]
++ @n.xcore.xloops.xgain.xmn1s1.nsg13_hv_nmos[vds] @n.xcore.xloops.xgain.xmn1s1.nsg13_hv_nmos[vdss]
++ @n.xcore.xloops.xgain.xmn2s1.nsg13_hv_nmos[vds] @n.xcore.xloops.xgain.xmn2s1.nsg13_hv_nmos[vdss]
 dc temp -25 125 5
 
 * figures only from a complete sweep
@@ -65,6 +86,95 @@ if length(v(xcore.vbg)) = 31
   echo "ov_min_v = $&ov_min_v"
   echo "ov_max_v = $&ov_max_v"
   echo "ib_ua = $&ib_ua"
+
+  * saturation margin |vds| - |vdsat| of the pairs, sinks, tails and amplifier inputs
+  echo "saturation margins at 25 C, V:"
+  let sat_margin_min_v = 10
+  let margin = abs(@n.xcore.xloops.xptat.xm1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xptat.xm1.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xptat.xm1 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xptat.xm2.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xptat.xm2.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xptat.xm2 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xptat.xmt1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xptat.xmt1.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xptat.xmt1 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xptat.xma1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xptat.xma1.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xptat.xma1 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xptat.xma2.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xptat.xma2.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xptat.xma2 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xm1a $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xm1b $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xmp1t1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp1t1.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xmp1t1 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xmp1x.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp1x.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xmp1x $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xmp1y.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp1y.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xmp1y $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xm2a $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xm2b $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xm2c $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xm2d $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xmp2i1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp2i1.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xmp2i1 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xmp2o1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp2o1.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xmp2o1 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xmp2x.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp2x.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xmp2x $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xmp2y.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp2y.nsg13_hv_pmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xmp2y $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xptat.xmn2.nsg13_hv_nmos[vds]) - abs(@n.xcore.xloops.xptat.xmn2.nsg13_hv_nmos[vdss])
+  let at25 = margin[10]
+  echo "  xptat.xmn2 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xmn1s1.nsg13_hv_nmos[vds]) - abs(@n.xcore.xloops.xgain.xmn1s1.nsg13_hv_nmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xmn1s1 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  let margin = abs(@n.xcore.xloops.xgain.xmn2s1.nsg13_hv_nmos[vds]) - abs(@n.xcore.xloops.xgain.xmn2s1.nsg13_hv_nmos[vdss])
+  let at25 = margin[10]
+  echo "  xgain.xmn2s1 $&at25"
+  let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
+  echo "sat_margin_min_v = $&sat_margin_min_v"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-gelref kick_fast: power-up, then one 1 pF kick at 30 us, fast mode
+gelref kick_fast: power-up, then one 1 pF kick at 50 us, fast mode
 .include $ROOT/bench/harness.spice
 .include $ROOT/bench/kick.spice
 
@@ -7,14 +7,14 @@ vsup supply 0 pwl(0 0 10u {vdd})
 rsup supply vdd 1
 vfast fast_drive 0 {vddd}
 
-* hold released at 29.998 us, kick connected at 30 us, both with 1 ns edges
-vhold hold_drive 0 pwl(0 {vdd} 29.998u {vdd} 29.999u 0)
-vconn conn_drive 0 pwl(0 0 30u 0 30.001u {vdd})
+* hold released at 49.998 us, kick connected at 50 us, both with 1 ns edges
+vhold hold_drive 0 pwl(0 {vdd} 49.998u {vdd} 49.999u 0)
+vconn conn_drive 0 pwl(0 0 50u 0 50.001u {vdd})
 
 .save v(vref) v(conn) i(vsup) i(vlogic) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
 .control
 set num_threads=1
-tran 0.1n 33.5u 28u
+tran 0.1n 53.5u 48u 1n
 if length(time) < 100
   echo "kick_fast: transient did not run"
   quit 1
@@ -24,8 +24,8 @@ let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
 
 * idle current from both supplies, before the kick
-meas tran isup avg i(vsup) from=29u to=29.9u
-meas tran ilogic avg i(vlogic) from=29u to=29.9u
+meas tran isup avg i(vsup) from=49u to=49.9u
+meas tran ilogic avg i(vlogic) from=49u to=49.9u
 let idd = -1e6*(isup+ilogic)
 echo "idd_ua = $&idd"
 wrdata kick.txt v(vref) v(conn)

@@ -1,17 +1,42 @@
-gelref tc: reference from -25 to 125 C, fast mode
+gelref tc: reference from -25 to 125 C in steps of 15 C, fast mode
 .include $ROOT/bench/harness.spice
 
-vsup vdd 0 {vdd}
+* a DC sweep of temperature followed a branch about 40 mV low at slow_cold, which a
+* power-up never reaches; each temperature therefore gets its own 10 us supply ramp
+vsup supply 0 pwl(0 0 10u {vdd})
+rsup supply vdd 1
 vfast fast_drive 0 {vddd}
 
+.save v(vref) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
 .control
 set num_threads=1
-dc temp -25 125 5
-let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+set vref_list = ( )
+set ib_list = ( )
+foreach t -25 -10 5 20 35 50 65 80 95 110 125
+  option temp=$t
+  tran 20n 40u
+  if length(time) < 100
+    echo "tc: transient at $t C did not run"
+    quit 1
+  end
+  let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+  meas tran vref_t avg v(vref) from=38u to=40u
+  meas tran ib_t avg ib from=38u to=40u
+  set vref_list = ( $vref_list $&vref_t )
+  set ib_list = ( $ib_list $&ib_t )
+end
+
+setplot new
+compose temperature values -25 -10 5 20 35 50 65 80 95 110 125
+compose vref values $vref_list
+compose ib values $ib_list
+if length(vref) < 11
+  echo "tc: missing temperature points"
+  quit 1
+end
 let ib_min = vecmin(ib)
 echo "ib_ua = $&ib_min"
-let vref_27 = v(vref)[10]
-echo "vref_v = $&vref_27"
-wrdata tc.txt v(vref)
+setscale temperature
+wrdata tc.txt vref
 .endc
 .end
