@@ -1,22 +1,32 @@
 Design notes
 ============
 
-These notes record the failures met while the gelref schematics were brought up, with the cause of each and the change made. Every figure here comes from the schematics with estimated wire loads, because no block has been drawn yet.
+These notes record the failures met while the gelref schematics were brought up, with the cause of each and the change made or still needed. Every figure comes from the schematics with estimated wire loads, from single benches run with ``signoff sim`` on 2026-12-25 unless a section says otherwise.
 
 vbg too low
 -----------
 
-With the first cell sizes (g1 = 2.39, g2 = 2.43) the gain bench gave vbg = 0.91 V and a box coefficient of 409 ppm/C at tt. The widths had come from hand estimates, but at this diode current density the slope of VD2 cancels only near a total gain of 8.3. Widening M1B from 4.21 to 4.6 um and M2D from 4.93 to 5.6 um (at a length of 12 um) gives g1 = 2.90, g2 = 2.67, vbg = 1.018 V and a box coefficient of 22 ppm/C at tt.
+With the first cell sizes (g1 = 2.39, g2 = 2.43) the gain bench gave vbg = 0.91 V and a box coefficient of 409 ppm/C at tt. The widths had come from hand estimates, but at this diode current density the slope of VD2 cancels only near a total gain of 8.3. Widening M1B from 4.21 to 4.6 um and M2D from 4.93 to 5.6 um gives g1 = 2.91, g2 = 2.67, vbg = 1.020 V and a box coefficient of 23 ppm/C at tt.
 
 Gain-cell limit cycle
 ---------------------
 
-A kick of 0.4 pC on v1 (2 uA for 200 ns) left cells 1 and 2 swinging from rail to rail with a period of about 3.4 us, although both loops had 52 to 67 degrees of phase margin. The five-transistor amplifier of each cell had a tail of one Ib and slewed its 600 fF Miller capacitor and gate load at about 0.8 V/us, which is slower than the input pair (2 Ib) slews x1. x1 therefore ran to a rail and overshot at every reversal. Each amplifier tail now takes four pb units (4 Ib), and the same kick settles in about 1 us.
+A kick of 0.4 pC on v1 (2 uA for 200 ns) left cells 1 and 2 swinging from rail to rail with a period of about 3.4 us, although both loops had 52 to 67 degrees of phase margin. The five-transistor amplifier of each cell had a tail of one Ib and slewed its 600 fF Miller capacitor and gate load at about 0.8 V/us, slower than the input pair slews x1. x1 therefore ran to a rail and overshot at every reversal. Each amplifier tail now takes four pb units (4 Ib), and the same kick settles in about 1 us.
 
 PTAT loop gain near 0 dB
 ------------------------
 
-With Cc = 0.6 pF the loop gain of the PTAT loop stays within 5 dB of 0 dB from 100 kHz to 2 MHz, because of a doublet from the slow nb node, whose gate load is several picofarads. The gain margin is about 4 dB, Ib settles after start-up with a tail of several microseconds, and vref overshoots by about 1.2%. This is open. A larger Cc (1.9 pF) made the start-up slower.
+With cell 1's sinks mirrored from nb, the PTAT loop gain stayed within 5 dB of 0 dB from 100 kHz to 2 MHz and the gain margin was about 4 dB. The sinks put 400 um2 of gate on nb, whose pole then fell near the crossover, and above that pole the two branch currents no longer cancel at d2. Ib settled after start-up with a tail of several microseconds, which made vref overshoot by about 1.2% and pushed the start-up past 20 us at both outer corners. The sinks now mirror a diode of their own (nc, fed with 2 Ib from pb). The loop gain then falls at 20 dB per decade to 134 kHz with 93 degrees of phase margin and 6.9 dB of gain margin at tt, and the start-up at tt went from 19.2 to 16.8 us. The extra branch adds noise (next section).
+
+Noise
+-----
+
+The noise bench gives 594 uV rms at tt against 400 uV. At 10 kHz the PTAT loop's mirror MN1/MN2 and pair M1/M2 give about 0.88 uV/rtHz each at vref, and the nc branch 0.5 uV/rtHz per device. Below 100 Hz the flicker noise of the 2u/4u pb units that feed nc and the tails of cell 1 dominates. The white part up to the filter pole (about 100 kHz) is about 500 uV and the flicker part about 250 uV. The core's noise scales with 1/sqrt(Ib), so meeting the row needs larger unit devices on pb, a lower-noise mirror (smaller W/L, larger area) and probably more current, which the low-power budget (47 uA of 60 uA at tt) only partly allows. This is open.
+
+Mismatch
+--------
+
+The dcop bench gives a sigma of vref of 20.8 mV at tt over 40 samples, against 20 mV. A run with HBT mismatch alone gave 15.5 mV and with MOS mismatch alone about 20 mV (20 samples each). A sensitivity run at tt (1 mV on a gate or 1% on a current, one at a time) shows where the MOS part comes from: 1% more current in cell 1's sinks moves vbg by 17.6 mV, 1% more in cell 1's tail by -15.5 mV, 1% in cell 2's sinks and tails by 6 to 8 mV, and 1 mV on M1 of the PTAT pair by 11.5 mV. The gain cells run at up to 0.8 V of overdrive, where a current error turns into a large voltage error, and their tails and sinks are 2u/4u and 10u/20u units. Longer units on pb and nc (and with them the PTAT pair) are the next step. Doubling M1/M2 in both dimensions stopped the start-up at slow_cold, and quadrupling the cells' pair areas gave 24.4 mV (inside the spread of 40 samples), so both were undone.
 
 Start-up relaxation
 -------------------
@@ -28,22 +38,37 @@ Filter bypass and cell 2 phase margin
 
 A bypass switch of low resistance across the filter device put c_filt directly on the output of cell 2's amplifier and left 16 degrees of phase margin. The bypass is now a second triode device equal to the filter device (0.5/25 um), so the start-up halves the filter resistance instead of shorting it.
 
-good early and in a supply dip
-------------------------------
+good early
+----------
 
-At tt, good rose while vref was still 8% away from its final value. The release delay (Ib/4 into 0.29 pF, about 1.2 us) ended before the filter and the low-power buffer had settled. The delay now charges 0.87 pF with about Ib/8, which takes about 7 us at tt, and the good_valid row reads 0.50% at tt. The dip of vdd to 1.5 V has not been run.
-
-Buffer phase margin with a stand-in bias
-----------------------------------------
-
-The buffer was first sized against an ideal bias. The pm_buffer bench still feeds it that way (an ideal 1 uA sink, and vbg from an ideal source through 300 kOhm onto c_filt), and gives 80 degrees in fast mode and 86 degrees in low-power mode at tt. The loop gain with the core's bias copy has not been measured, so the benches of the whole reference are the only runs of the buffer on its real bias.
+At tt, good rose while vref was still 8% away from its final value. The release delay (Ib/4 into 0.29 pF, about 1.2 us) ended before the filter and the low-power buffer had settled. The delay now charges 0.87 pF with about Ib/8, which takes about 7 us at tt. The delay scales with Ib, so at fast_hot good still rises 1.0% away from vref on the 10 us ramp and 17% away on the 1 ms ramp, where the core's current reaches its final value long before vbg has. This is open.
 
 Mode switch disturbance
 -----------------------
 
-Toggling fast moves vref by about +17 mV from low power to fast and by about -16 mV from fast to low power, and vref recovers with the filter time constant in about 6 us. The tail voltage of the buffer changes with its current, and the gate capacitance of the input pair (200/1 um, about 0.6 pF) couples that step onto c_filt through the high-impedance filter node. This is open. A recovery of about 6 us is longer than the 2000 ns that the switch_time row allows.
+Toggling fast moved vref by +17 mV (low power to fast) and -16 mV (fast to low power), and vref recovered with the filter time constant in about 6 us. The buffer's tail voltage changes with its current, and the gate capacitance of the input pair (200/1 um, about 0.6 pF) couples that step onto c_filt through the high-impedance filter node. A 32 fF capacitor from fast_hvb to vinp, which swings the other way, now returns most of that charge: the switch takes 1.0 us at tt. The step grows with temperature (about 14 mV at slow_cold and 27 mV at fast_hot before the capacitor) while the capacitor's charge follows vdd, so both outer corners still take 4.2 us against the 2000 ns row. A compensating swing that grows with temperature (a PTAT level rather than vdd) is the next step. This is open.
+
+Kick settling and the start-up tail
+-----------------------------------
+
+With the kick at 30 us after the supply ramp, kick_fast at slow_cold read 117 ns and kick_lp at fast_hot 2.2 us. At slow_cold vref was still drifting by 0.3 mV/us after the filter bypass had opened, and at fast_hot the kick's slewing moved vfilt through the same input-pair capacitance as the mode switch. With the kick at 50 us every settling row is met at every corner (kick benches, 48 to 67 ns fast, 475 to 631 ns low power).
 
 Operating point not found
 -------------------------
 
-ngspice's gmin and source stepping end in "timestep too small" on the core's high-impedance nodes (x1, x2, d2 and the amplifier outputs), and under mismatch they fail even with node sets. The main, line, psrr, mode and kick benches therefore reach the running state from a 10 us supply ramp, and the dcop bench takes its operating point as the last point of a temperature sweep from -25 C. The noise bench, an AC analysis, starts from node sets with gmin = 1e-10, which lowers Ib by 0.3% and vref by 0.4 mV at tt.
+ngspice's gmin and source stepping end in "timestep too small" on this circuit, and a failed operating point silently becomes a transient one. Removing blocks showed that the start-up's delay node and inverter chain are what defeat it: without them the same deck converges at fast_hot. Even a complete set of 130 node sets taken from a transient did not converge there (singular matrix at an internal node of a PSP device). The benches therefore take their operating points from a 10 us supply ramp wherever they can (main, dcop, tc, line, psrr, mode and both kick benches). The AC benches (noise, pm_bias, pm_gain) keep node sets with gmin = 1e-10 and 10 GOhm from every node to ground, which lower Ib by about 1% at tt. They converge at all three corners except the noise bench at fast_hot, where the row does not apply.
+
+DC branches that a power-up never reaches
+-----------------------------------------
+
+The first tc bench swept temperature in DC. At slow_cold its first point was not a solution (vfilt 30 mV away from vbg), and the sweep then followed a branch about 40 mV low with ΔVD at 42 mV instead of 46 mV, giving 260 ppm/C. A transient at the same temperature gives the running state. tc now powers up at eleven temperatures. The gain bench still sweeps in DC and is read for gains and overdrives only.
+
+Saturation margin of the PTAT amplifier
+---------------------------------------
+
+The gain bench prints |vds| - |vdsat| of the PTAT pair, the sinks, the tails and the amplifier inputs. At 25 C the smallest is 0.21 V (MA2), but at 125 C MA2 leaves saturation by 66 mV at tt and 119 mV at fast_hot, because ao rises with the long NMOS legs while d2 falls. A 1.5/4 um pair lifts the amplifier tail enough (margin 0.05 V at tt, 0.006 V at fast_hot) but lowers the loop's gain margin to 4.9 dB, so the legs and the compensation must be retuned with it. This is open.
+
+Buffer phase margin on a stand-in bias
+--------------------------------------
+
+pm_buffer still biases the buffer with an ideal 1 uA sink and feeds vinp from an ideal source through 300 kOhm onto c_filt. It gives 79 to 81 degrees in fast mode and 85 to 86 degrees in low-power mode at every corner. A version on the real core converged in fast mode but not in low-power mode at tt, for the reason above.
