@@ -6,12 +6,13 @@ S {}
 E {}
 T {triode 0.5u/25u with its gate on vdd: 320 kOhm and 98 kHz at tt} 0 -160 0 0 0.2 0.2 {}
 T {gate on vdd costs no current, and mobility and overdrive move the pole only 73 to 101 kHz over the corners} 0 -130 0 0 0.2 0.2 {}
-T {small bypass switch, so its charge on opening is about 0.3 mV on c_filt} 200 100 0 0 0.2 0.2 {}
+T {the bypass releases about 0.14 pC of channel charge on opening; half-size dummies on both sides, gated by bypb, take it back} 200 100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=vbg}
 C {devices/iopin.sym} -300 -40 0 0 {name=p4 lab=vfilt}
 C {devices/iopin.sym} -300 -20 0 0 {name=p5 lab=byp}
+C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=bypb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MR l=25u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vdd}
@@ -25,3 +26,13 @@ C {devices/lab_pin.sym} 220 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C_FILT model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l9 sig_type=std_logic lab=vfilt}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MBD1 l=12.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l12 sig_type=std_logic lab=bypb}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l13 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MBD2 l=12.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l15 sig_type=std_logic lab=vfilt}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l16 sig_type=std_logic lab=bypb}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l17 sig_type=std_logic lab=vfilt}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l18 sig_type=std_logic lab=vss}
