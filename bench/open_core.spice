@@ -16,3 +16,5 @@ vprobe_cell2 vbga vbg dc 0 ac {ac_cell2}
 .nodeset v(xcore.pb)={vdd-1.03} v(xcore.nb)=0.77 v(ao)=1.27 v(ag)=1.27
 .nodeset v(v1a)=0.75 v(v1)=0.75 v(vbga)=1.02 v(vbg)=1.02 v(vfilt)=1.02 v(vref)=1.02
 .nodeset v(xcore.xgain.nc)=0.77 v(xcore.xgain.x1)=0.77 v(xcore.xgain.x2)=0.77 v(xcore.xptat.d2)=0.77
+.nodeset v(good_hv)={vdd} v(xcore.byp)=0 v(xcore.xstart.delay)={vdd} v(xcore.xstart.hold)=0.02
+.nodeset v(xcore.xstart.running)={vdd-0.04} v(xcore.xstart.stopped)=0 v(xcore.xstart.delay_b)=0 v(xcore.xstart.delay_buf)={vdd}

@@ -41,7 +41,17 @@ A bypass switch of low resistance across the filter device put c_filt directly o
 good early
 ----------
 
-At tt, good rose while vref was still 8% away from its final value. The release delay (Ib/4 into 0.29 pF, about 1.2 us) ended before the filter and the low-power buffer had settled. The delay now charges 0.87 pF with about Ib/8, which takes about 7 us at tt. The delay scales with Ib, so at fast_hot good still rises 1.0% away from vref on the 10 us ramp and 17% away on the 1 ms ramp, where the core's current reaches its final value long before vbg has. This is open.
+At tt, good rose while vref was still 8% away from its final value. The release delay (Ib/4 into 0.29 pF, about 1.2 us) ended before the filter and the low-power buffer had settled. The delay now charges 0.87 pF with about Ib/8, which takes about 7 us at tt. On the 1 ms ramp at fast_hot good still rises 17% away from vref, because at 125 C the PTAT loop runs and vbg passes the 0.6 V sense long before the core regulates, and the vdd sense (two PMOS diodes) trips lower when hot. A sense that follows the core's own regulation (cell 2's amplifier out of its rail) is the next step. This is open.
+
+Bypass charge
+-------------
+
+When good rose, the filter bypass (0.5/25 um, gate from 3.6 V to 0) released about 0.14 pC of channel charge. Half of it pulled vfilt down by about 11 mV, which decays with the filter time constant, and the other half kicked cell 2's output by 0.2 V and Ib down by 40% for a moment. At fast_hot this alone made the start-up miss 20 us (21.5 us) and good_valid read 1.02%. Two dummies of half the channel area (0.5/12.5 um), one on each side and gated by the complement (good_hv), now take the charge back. The start-up at fast_hot is 18.2 us and good_valid is below 0.05% at every corner.
+
+Start-up at slow_cold
+---------------------
+
+At slow_cold the start-up takes 20.2 us against 20 us. The injection pulls pb hard, Ib overshoots to about 4 uA, and the loop then settles with a tail of a few microseconds, which carries vbg 3% above its final value while the filter is bypassed. A weaker injection device (1/12 instead of 1/4 um) made it slower (20.6 us at slow_cold, 18.8 us at tt), so it was undone. This is open.
 
 Mode switch disturbance
 -----------------------
