@@ -21,12 +21,12 @@ With cell 1's sinks mirrored from nb, the PTAT loop gain stayed within 5 dB of 0
 Noise
 -----
 
-The noise bench gives 594 uV rms at tt against 400 uV. At 10 kHz the PTAT loop's mirror MN1/MN2 and pair M1/M2 give about 0.88 uV/rtHz each at vref, and the nc branch 0.5 uV/rtHz per device. Below 100 Hz the flicker noise of the 2u/4u pb units that feed nc and the tails of cell 1 dominates. The white part up to the filter pole (about 100 kHz) is about 500 uV and the flicker part about 250 uV. The core's noise scales with 1/sqrt(Ib), so meeting the row needs larger unit devices on pb, a lower-noise mirror (smaller W/L, larger area) and probably more current, which the low-power budget (47 uA of 60 uA at tt) only partly allows. This is open.
+The noise bench gives 593 uV rms at tt against 400 uV. At 10 kHz the PTAT loop's mirror MN1/MN2 and pair M1/M2 give about 0.88 uV/rtHz each at vref, and the nc branch 0.5 uV/rtHz per device. Below 100 Hz the flicker noise of the 2u/4u pb units that feed nc and the tails of cell 1 dominates. The white part up to the filter pole (about 100 kHz) is about 500 uV and the flicker part about 250 uV. The core's noise scales with 1/sqrt(Ib), so meeting the row needs larger unit devices on pb, a lower-noise mirror (smaller W/L, larger area) and probably more current, which the low-power budget (47 uA of 60 uA at tt) only partly allows. This is open.
 
 Mismatch
 --------
 
-The dcop bench gives a sigma of vref of 20.8 mV at tt over 40 samples, against 20 mV. A run with HBT mismatch alone gave 15.5 mV and with MOS mismatch alone about 20 mV (20 samples each). A sensitivity run at tt (1 mV on a gate or 1% on a current, one at a time) shows where the MOS part comes from: 1% more current in cell 1's sinks moves vbg by 17.6 mV, 1% more in cell 1's tail by -15.5 mV, 1% in cell 2's sinks and tails by 6 to 8 mV, and 1 mV on M1 of the PTAT pair by 11.5 mV. The gain cells run at up to 0.8 V of overdrive, where a current error turns into a large voltage error, and their tails and sinks are 2u/4u and 10u/20u units. Longer units on pb and nc (and with them the PTAT pair) are the next step. Doubling M1/M2 in both dimensions stopped the start-up at slow_cold, and quadrupling the cells' pair areas gave 24.4 mV (inside the spread of 40 samples), so both were undone.
+The dcop bench gives a sigma of vref of 20.4 mV at tt over 40 samples, against 20 mV. A run with HBT mismatch alone gave 15.5 mV and with MOS mismatch alone about 20 mV (20 samples each). A sensitivity run at tt (1 mV on a gate or 1% on a current, one at a time) shows where the MOS part comes from: 1% more current in cell 1's sinks moves vbg by 17.6 mV, 1% more in cell 1's tail by -15.5 mV, 1% in cell 2's sinks and tails by 6 to 8 mV, and 1 mV on M1 of the PTAT pair by 11.5 mV. The gain cells run at up to 0.8 V of overdrive, where a current error turns into a large voltage error, and their tails and sinks are 2u/4u and 10u/20u units. Longer units on pb and nc (and with them the PTAT pair) are the next step. Doubling M1/M2 in both dimensions stopped the start-up at slow_cold, and quadrupling the cells' pair areas gave 24.4 mV (inside the spread of 40 samples), so both were undone.
 
 Start-up relaxation
 -------------------
@@ -56,7 +56,7 @@ At slow_cold the start-up takes 20.2 us against 20 us. The injection pulls pb ha
 Mode switch disturbance
 -----------------------
 
-Toggling fast moved vref by +17 mV (low power to fast) and -16 mV (fast to low power), and vref recovered with the filter time constant in about 6 us. The buffer's tail voltage changes with its current, and the gate capacitance of the input pair (200/1 um, about 0.6 pF) couples that step onto c_filt through the high-impedance filter node. A 32 fF capacitor from fast_hvb to vinp, which swings the other way, now returns most of that charge: the switch takes 1.0 us at tt. The step grows with temperature (about 14 mV at slow_cold and 27 mV at fast_hot before the capacitor) while the capacitor's charge follows vdd, so both outer corners still take 4.2 us against the 2000 ns row. A compensating swing that grows with temperature (a PTAT level rather than vdd) is the next step. This is open.
+Toggling fast moved vref by +17 mV (low power to fast) and -16 mV (fast to low power), and vref recovered with the filter time constant in about 6 us. The buffer's tail voltage changes with its current, and the gate capacitance of the input pair (200/1 um, about 0.6 pF) couples that step onto c_filt through the high-impedance filter node. A 32 fF capacitor from fast_hvb to vinp, which swings the other way, now returns most of that charge: the switch takes 1.3 us at tt. The step grows with temperature (about 14 mV at slow_cold and 27 mV at fast_hot before the capacitor) while the capacitor's charge follows vdd, so both outer corners still take 4.1 to 4.2 us against the 2000 ns row. A compensating swing that grows with temperature (a PTAT level rather than vdd) is the next step. This is open.
 
 Kick settling and the start-up tail
 -----------------------------------
@@ -66,7 +66,7 @@ With the kick at 30 us after the supply ramp, kick_fast at slow_cold read 117 ns
 Operating point not found
 -------------------------
 
-ngspice's gmin and source stepping end in "timestep too small" on this circuit, and a failed operating point silently becomes a transient one. Removing blocks showed that the start-up's delay node and inverter chain are what defeat it: without them the same deck converges at fast_hot. Even a complete set of 130 node sets taken from a transient did not converge there (singular matrix at an internal node of a PSP device). The benches therefore take their operating points from a 10 us supply ramp wherever they can (main, dcop, tc, line, psrr, mode and both kick benches). The AC benches (noise, pm_bias, pm_gain) keep node sets with gmin = 1e-10 and 10 GOhm from every node to ground, which lower Ib by about 1% at tt. They converge at all three corners except the noise bench at fast_hot, where the row does not apply.
+ngspice's gmin and source stepping end in "timestep too small" on this circuit, and a failed operating point silently becomes a transient one. Removing blocks showed that the start-up's delay node and inverter chain are what defeat it: without them the same deck converges at fast_hot. Even a complete set of 130 node sets taken from a transient did not converge there (singular matrix at an internal node of a PSP device). The benches therefore take their operating points from a 10 us supply ramp wherever they can (main, dcop, tc, line, psrr, mode and both kick benches). The AC benches (noise, pm_bias, pm_gain) keep node sets with gmin = 1e-10 and 10 GOhm from every node to ground, which lower Ib by about 1% at tt. With node sets for the start-up's digital nodes as well, they converge at all three corners except the noise bench at fast_hot, where the row does not apply.
 
 DC branches that a power-up never reaches
 -----------------------------------------

@@ -24,43 +24,43 @@ This is a first cut on schematics with estimated wire loads. No block is drawn y
 
 ## Results
 
-Every figure below is from `signoff run signoff/gelref.toml` on the schematics with estimated wire loads (no block is drawn), run on 2026-12-25 at commit 2da13cc. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.31 uA over the corners, all met). The verdict of that run was SIGNOFF FAIL, because the rows marked missed and the parts not built were not yet on the pending list; they now are, with their figures.
+Every figure below is from `signoff run signoff/gelref.toml`, run by .ci/run on a clean clone of commit 2e30e3b on 2026-12-25, on the schematics with estimated wire loads (no block is drawn). Later commits change only documents and signoff/pending. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.31 uA over the corners, all met). Each missed row stands in signoff/pending with its figures, so the verdict is SIGNOFF OPEN, not a sign-off.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | vref_typical | 1.00 to 1.25 V at tt | 1.0199 V | (tt only) | (tt only) | met |
 | vref_corners | 0.95 to 1.30 V | 1.0199 V | 1.0219 V | 1.0150 V | met |
-| tc | at most 100 ppm/C | 21.3 ppm/C | 38.5 ppm/C | 15.9 ppm/C | met |
-| tc_stretch | at most 40 ppm/C (stretch) | 21.3 ppm/C | 38.5 ppm/C | 15.9 ppm/C | met |
-| vref_sigma | at most 20 mV at tt | 20.75 mV | (tt only) | (tt only) | missed |
-| line | at most 6 mV | 2 mV | 1.5 mV | 2.79 mV | met |
-| noise | at most 400 uV rms at tt | 594 uV rms | (tt only) | (tt only) | missed |
-| settle_fast | at most 100 ns | 56.26 ns | 66.94 ns | 49.99 ns | met |
-| settle_lp | at most 1000 ns | 529.2 ns | 631.1 ns | 475.4 ns | met |
+| tc | at most 100 ppm/C | 21.3 ppm/C | 38.9 ppm/C | 15.9 ppm/C | met |
+| tc_stretch | at most 40 ppm/C (stretch) | 21.3 ppm/C | 38.9 ppm/C | 15.9 ppm/C | met |
+| vref_sigma | at most 20 mV at tt | 20.42 mV | (tt only) | (tt only) | missed |
+| line | at most 6 mV | 2.27 mV | 1.82 mV | 3.11 mV | met |
+| noise | at most 400 uV rms at tt | 593 uV rms | (tt only) | (tt only) | missed |
+| settle_fast | at most 100 ns | 56.22 ns | 66.92 ns | 49.95 ns | met |
+| settle_lp | at most 1000 ns | 529.4 ns | 631.3 ns | 475.7 ns | met |
 | idd_fast | at most 500 uA at tt | 320 uA | (tt only) | (tt only) | met |
 | idd_lp | at most 60 uA at tt | 47.2 uA | (tt only) | (tt only) | met |
-| psrr_stretch | at least 25 dB (stretch) | 35.1 dB | 38 dB | 34.8 dB | met |
-| startup | at most 20 us | 16.82 us | 20.19 us | 21.55 us | missed |
+| psrr_stretch | at least 25 dB (stretch) | 32.6 dB | 34.8 dB | 32 dB | met |
+| startup | at most 20 us | 16.82 us | 20.18 us | 18.23 us | missed at slow_cold |
 | pm_buffer_fast | at least 50 deg | 80.4 deg | 81.3 deg | 79.5 deg | met |
 | pm_buffer_lp | at least 50 deg | 85.7 deg | 85.9 deg | 85.4 deg | met |
-| pm_bias | at least 50 deg | 93.1 deg | 91.3 deg | 77.8 deg | met |
-| pm_gain | at least 50 deg | 73.7 deg | 79.3 deg | 77 deg | met |
-| bit_error | at most 0.5 mV | 0.394 mV | 0.235 mV | 0.302 mV | met |
-| good_valid | at most 1% | 0.648 % | 0.411 % | 1.02 % | missed |
-| good_valid_slow_ramp | at most 1% | 0.395 % | 0.265 % | 17.1 % | missed |
-| switch_time | at most 2000 ns | 1020 ns | 4180 ns | 4179 ns | missed |
-| mode_kick | at most 1000 ns | 528.7 ns | 627.5 ns | 476 ns | met |
+| pm_bias | at least 50 deg | 94.9 deg | 91.3 deg | 77.8 deg | met |
+| pm_gain | at least 50 deg | 73.7 deg | 78.9 deg | 77 deg | met |
+| bit_error | at most 0.5 mV | 0.39 mV | 0.23 mV | 0.298 mV | met |
+| good_valid | at most 1% | 0.0335 % | 0.0203 % | 0.0414 % | met |
+| good_valid_slow_ramp | at most 1% | 0.408 % | 0.0995 % | 17.1 % | missed at fast_hot |
+| switch_time | at most 2000 ns | 1277 ns | 4135 ns | 4196 ns | missed at slow_cold, fast_hot |
+| mode_kick | at most 1000 ns | 529 ns | 627.7 ns | 476.3 ns | met |
 | npn_vd2_sigma | at most 1 mV at tt | 0.71 mV | (tt only) | (tt only) | met |
 | npn_dvd_sigma | at most 1.2 mV at tt | 0.907 mV | (tt only) | (tt only) | met |
 | gain_overdrive_min | at least 0.15 V | 0.155 V | 0.153 V | 0.157 V | met |
 | gain_overdrive_max | at most 1.3 V | 1.279 V | 1.275 V | 1.284 V | met |
 | saturation_margin | at least 0.05 V | -0.066 V | -0.017 V | -0.119 V | missed |
-| model_error | see signoff/gelref.limits.toml | not built | not built | not built | pending |
-| logic_failures | see signoff/gelref.limits.toml | not built | not built | not built | pending |
-| logic_reset | see signoff/gelref.limits.toml | not built | not built | not built | pending |
-| flow_slack_slow | see signoff/gelref.limits.toml | not built | not built | not built | pending |
-| flow_slack_fast | see signoff/gelref.limits.toml | not built | not built | not built | pending |
-| flow_violations | see signoff/gelref.limits.toml | not built | not built | not built | pending |
+| model_error | as locked | not built | not built | not built | pending |
+| logic_failures | as locked | not built | not built | not built | pending |
+| logic_reset | as locked | not built | not built | not built | pending |
+| flow_slack_slow | as locked | not built | not built | not built | pending |
+| flow_slack_fast | as locked | not built | not built | not built | pending |
+| flow_violations | as locked | not built | not built | not built | pending |
 
 ## Ports
 
