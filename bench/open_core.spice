@@ -11,8 +11,9 @@ vprobe_cell1 v1a v1 dc 0 ac {ac_cell1}
 vprobe_cell2 vbga vbg dc 0 ac {ac_cell2}
 
 * .op alone does not find the running state of the high-impedance nodes; these node sets
-* start it there, and gmin = 1e-10 with 10 GOhm from every node to ground lets it converge
-.option gmin=1e-10 rshunt=1e10
+* start it there, and gmin = 1e-10 with 5 GOhm from every node to ground lets it converge
+* at every corner; the leak lowers Ib by about 2% at tt
+.option gmin=1e-10 rshunt=5e9
 .nodeset v(xcore.pb)={vdd-1.03} v(xcore.nb)=0.77 v(ao)=1.27 v(ag)=1.27
 .nodeset v(v1a)=0.75 v(v1)=0.75 v(vbga)=1.02 v(vbg)=1.02 v(vfilt)=1.02 v(vref)=1.02
 .nodeset v(xcore.xgain.nc)=0.77 v(xcore.xgain.x1)=0.77 v(xcore.xgain.x2)=0.77 v(xcore.xptat.d2)=0.77

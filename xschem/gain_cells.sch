@@ -15,23 +15,23 @@ C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=v1}
 C {devices/iopin.sym} -300 -80 0 0 {name=p7 lab=vbga}
 C {devices/iopin.sym} -300 -60 0 0 {name=p8 lab=vbg}
 T {cell 1 tail and output pair} 0 50 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 140 0 0 {name=MP1T1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 140 0 0 {name=MP1T1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l10 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} -20 140 0 0 {name=l11 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 140 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {four pb units feed 4 Ib} -20 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 140 0 0 {name=MP1T2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {four units of pb at four times the area: 1% of tail error moves vbg by 15 mV} -20 185 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 140 0 0 {name=MP1T2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 110 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 170 0 1 {name=l14 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 260 140 0 0 {name=l15 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 300 140 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 140 0 0 {name=MP1T3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 140 0 0 {name=MP1T3 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 110 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 170 0 1 {name=l18 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 540 140 0 0 {name=l19 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 580 140 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 140 0 0 {name=MP1T4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 140 0 0 {name=MP1T4 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 110 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l22 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 820 140 0 0 {name=l23 sig_type=std_logic lab=pb}
@@ -48,35 +48,35 @@ C {devices/lab_pin.sym} 1420 170 0 1 {name=l30 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 1380 140 0 0 {name=l31 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 1420 140 0 1 {name=l32 sig_type=std_logic lab=s1}
 T {sets g1 = 2.9 with M1A; 0.2u wider gives about 0.25 more} 1380 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 140 0 0 {name=MP1C1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 140 0 0 {name=MP1C1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 110 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l34 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 1660 140 0 0 {name=l35 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1700 140 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {the sinks get their own diode: 400 um2 of gate on nb put a zero in the ptat loop} 1660 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 140 0 0 {name=MP1C2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 140 0 0 {name=MP1C2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 110 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 170 0 1 {name=l38 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 1940 140 0 0 {name=l39 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1980 140 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {2 Ib through two units halves the relative noise of a single one} 1940 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 140 0 0 {name=MN1C1 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 140 0 0 {name=MN1C1 l=28u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 110 0 1 {name=l41 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2260 170 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 140 0 0 {name=l43 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2260 140 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 140 0 0 {name=MN1C2 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 140 0 0 {name=MN1C2 l=28u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2540 110 0 1 {name=l45 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2540 170 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 140 0 0 {name=l47 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2540 140 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 140 0 0 {name=MN1S1 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 140 0 0 {name=MN1S1 l=28u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 110 0 1 {name=l49 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 2820 170 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2780 140 0 0 {name=l51 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2820 140 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {two nc units sink 2 Ib} 2780 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3080 140 0 0 {name=MN1S2 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {two nc units sink 2 Ib; 1% of sink error moves vbg by 18 mV} 2780 185 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3080 140 0 0 {name=MN1S2 l=28u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3100 110 0 1 {name=l53 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 3100 170 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3060 140 0 0 {name=l55 sig_type=std_logic lab=nc}

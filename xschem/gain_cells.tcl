@@ -5,18 +5,18 @@ namespace import schematic::*
 schematic::begin gain_cells {vdd vss vd2 pb v1a v1 vbga vbg} "two square-root gain cells, G = 2 in each"
 
 group "cell 1 tail and output pair"
-pmos MP1T1 s1 pb vdd vdd 2u 4u 1 "four pb units feed 4 Ib"
-pmos MP1T2 s1 pb vdd vdd 2u 4u 1
-pmos MP1T3 s1 pb vdd vdd 2u 4u 1
-pmos MP1T4 s1 pb vdd vdd 2u 4u 1
+pmos MP1T1 s1 pb vdd vdd 4u 8u 1 "four units of pb at four times the area: 1% of tail error moves vbg by 15 mV"
+pmos MP1T2 s1 pb vdd vdd 4u 8u 1
+pmos MP1T3 s1 pb vdd vdd 4u 8u 1
+pmos MP1T4 s1 pb vdd vdd 4u 8u 1
 pmos M1A x1 vd2 s1 s1 2.91u 12u 1 "M1 over A1 = 3.3, at G = 2"
 pmos M1B y1 v1 s1 s1 4.6u 12u 1 "sets g1 = 2.9 with M1A; 0.2u wider gives about 0.25 more"
-pmos MP1C1 nc pb vdd vdd 2u 4u 1 "the sinks get their own diode: 400 um2 of gate on nb put a zero in the ptat loop"
-pmos MP1C2 nc pb vdd vdd 2u 4u 1 "2 Ib through two units halves the relative noise of a single one"
-nmos MN1C1 nc nc vss vss 10u 20u 1
-nmos MN1C2 nc nc vss vss 10u 20u 1
-nmos MN1S1 x1 nc vss vss 10u 20u 1 "two nc units sink 2 Ib"
-nmos MN1S2 x1 nc vss vss 10u 20u 1
+pmos MP1C1 nc pb vdd vdd 4u 8u 1 "the sinks get their own diode: 400 um2 of gate on nb put a zero in the ptat loop"
+pmos MP1C2 nc pb vdd vdd 4u 8u 1 "2 Ib through two units halves the relative noise of a single one"
+nmos MN1C1 nc nc vss vss 14u 28u 1
+nmos MN1C2 nc nc vss vss 14u 28u 1
+nmos MN1S1 x1 nc vss vss 14u 28u 1 "two nc units sink 2 Ib; 1% of sink error moves vbg by 18 mV"
+nmos MN1S2 x1 nc vss vss 14u 28u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
 group "cell 1 amplifier"
