@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 1140 170 0 1 {name=l26 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1100 140 0 0 {name=l27 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 1140 140 0 1 {name=l28 sig_type=std_logic lab=s1}
 T {M1 over A1 = 3.3, at G = 2} 1100 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 140 0 0 {name=M1B l=12u w=4.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 140 0 0 {name=M1B l=12u w=4.52u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 110 0 1 {name=l29 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l30 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 1380 140 0 0 {name=l31 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 1420 140 0 1 {name=l32 sig_type=std_logic lab=s1}
-T {sets g1 = 2.9 with M1A; 0.2u wider gives about 0.25 more} 1380 185 0 0 0.15 0.15 {}
+T {sets g1 = 2.73 with M1A; 0.04u wider gives about 0.05 more} 1380 185 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 140 0 0 {name=MP1C1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 110 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l34 sig_type=std_logic lab=nc}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 580 650 0 1 {name=l104 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 540 620 0 0 {name=l105 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 580 620 0 1 {name=l106 sig_type=std_logic lab=s2i}
 T {0.3 V overdrive at 27 C} 540 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 620 0 0 {name=M2B l=12u w=16.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 620 0 0 {name=M2B l=12u w=16.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 590 0 1 {name=l107 sig_type=std_logic lab=s2i}
 C {devices/lab_pin.sym} 860 650 0 1 {name=l108 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 820 620 0 0 {name=l109 sig_type=std_logic lab=v1}

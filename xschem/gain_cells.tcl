@@ -10,7 +10,7 @@ pmos MP1T2 s1 pb vdd vdd 4u 8u 1
 pmos MP1T3 s1 pb vdd vdd 4u 8u 1
 pmos MP1T4 s1 pb vdd vdd 4u 8u 1
 pmos M1A x1 vd2 s1 s1 2.91u 12u 1 "M1 over A1 = 3.3, at G = 2"
-pmos M1B y1 v1 s1 s1 4.6u 12u 1 "sets g1 = 2.9 with M1A; 0.2u wider gives about 0.25 more"
+pmos M1B y1 v1 s1 s1 4.52u 12u 1 "sets g1 = 2.73 with M1A; 0.04u wider gives about 0.05 more"
 pmos MP1C1 nc pb vdd vdd 4u 8u 1 "the sinks get their own diode: 400 um2 of gate on nb put a zero in the ptat loop"
 pmos MP1C2 nc pb vdd vdd 4u 8u 1 "2 Ib through two units halves the relative noise of a single one"
 nmos MN1C1 nc nc vss vss 14u 28u 1
@@ -34,7 +34,7 @@ group "cell 2 input pair"
 pmos MP2I1 s2i pb vdd vdd 2u 4u 1
 pmos MP2I2 s2i pb vdd vdd 2u 4u 1
 pmos M2A da vd2 s2i s2i 6.2u 12u 1 "0.3 V overdrive at 27 C"
-pmos M2B db v1 s2i s2i 16.8u 12u 1 "wide enough to split the tail evenly, 0.16 V at -25 C"
+pmos M2B db v1 s2i s2i 16.0u 12u 1 "wide enough to split the tail evenly, 0.16 V at -25 C"
 nmos MN2A da da vss vss 20u 40u 1 "long and wide for matching, near 0.77 V"
 nmos MN2B db db vss vss 20u 40u 1
 
