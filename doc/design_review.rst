@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Findings 1 to 9 are those recorded in "Design review of the gelref plan", and cases 10 to 14 come from a second reading of the plan. Both were found by reading and arithmetic, without simulation, and the plan was changed for each without easing any limit of the specification. The tables give the failing case, its severity, the fix, the test or run in this project that covers it, and its present result from the sign-off run of .ci/run on 2026-12-25 (commit 2e30e3b) on the schematics. Open items stand in signoff/pending under the keys named below.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Findings 1 to 9 are those recorded in "Design review of the gelref plan", and cases 10 to 14 come from a second reading of the plan. Both were found by reading and arithmetic, without simulation, and the plan was changed for each without easing any limit of the specification. The tables give the failing case, its severity, the fix, the test or run in this project that covers it, and its present result from the sign-off run of .ci/run on 2026-12-25 (commit 8611869) on the schematics. Open items stand in signoff/pending under the keys named below.
 
 Findings of the review
 ----------------------
@@ -21,55 +21,55 @@ Findings of the review
      - Blocks noise and startup.
      - The noise pole is moved outside the loops. A long triode HV NMOS and c_filt filter vbg ahead of the buffer, and the start-up bypasses the filter until the core has settled. Cell 2 keeps only its compensation capacitor.
      - noise bench, row noise at tt. startup bench at every corner, row startup. pm_gain bench at every corner, row pm_gain.
-     - noise 593 uV at tt, missed (pending). startup 16.8, 20.2 and 18.2 us at tt, slow_cold and fast_hot, missed at slow_cold (pending). pm_gain 74 to 79 deg, met.
+     - noise 624 uV at tt, missed (pending). startup 17.2, 20.9 and 18.4 us at tt, slow_cold and fast_hot, missed at slow_cold (pending). pm_gain 73 to 78 deg, met.
    * - 2
      - The kit's model gives each npn13G2 instance a 10% sigma of area, whatever its Nx. A single Q2 instance then contributes 2.6 mV, or about 21 mV at vref after a gain of 8 to 9, which breaks the 20 mV sigma row on the diodes alone.
      - Blocks vref_sigma.
      - Q2 is built from 16 instances of Nx=1 and Q1 from 16 instances of Nx=8 in one common-centroid array (about 8.6 mV at vref). The offset budget now includes the NMOS mirror of the PTAT loop and counts the output side of cell 1 with the factor g2.
      - dcop bench, 40 samples, row vref_sigma. npn bench, 40 samples, rows npn_vd2_sigma and npn_dvd_sigma.
-     - vref_sigma 20.4 mV at tt, missed (pending). npn_vd2_sigma 0.71 mV and npn_dvd_sigma 0.91 mV at tt, met.
+     - vref_sigma 16.4 mV at tt, met. npn_vd2_sigma 0.71 mV and npn_dvd_sigma 0.91 mV at tt, met.
    * - 3
      - Nothing defined the common mode of the PTAT pair's drains. The amplifier set only d1 - d2 and both sinks were mirror outputs, so the drains settled where channel-length modulation balanced the tail current. That point moves by about 0.6 V over the supply range and can take M1/M2 out of saturation. The output pair of each gain cell had the same structure.
      - Risks line, tc and vref.
      - The drain of M1 is tied to the diode of the NMOS mirror, which holds d1 near one VGS. The amplifier forces d2 to d1 and drives the PMOS bias line through an NMOS leg. The output side of each cell has one mirror diode.
      - line bench at every corner, row line. gain bench, rows gain_overdrive_min/max, from the gain-cell overdrives that it prints (ov_min_v, ov_max_v). The gain bench also prints the saturation margin of M1/M2, the sinks, the tails and the amplifier inputs (row saturation_margin).
-     - line 1.8 to 3.1 mV, met. Overdrives 0.153 to 1.284 V, met. The gain bench now prints |vds| - |vdsat| of the PTAT pair, the sinks, the tails and the amplifier inputs; row saturation_margin is missed (-0.12 V at fast_hot, MA2 near 125 C, pending).
+     - line 1.5 to 2.6 mV, met. Overdrives 0.160 to 1.278 V, met. The gain bench now prints |vds| - |vdsat| of the PTAT pair, the sinks, the tails and the amplifier inputs; row saturation_margin is missed (-0.12 V at fast_hot, MA2 near 125 C, pending).
    * - 4
      - With a width ratio m of 2 to 3, M1/M2 ran in moderate inversion (inversion coefficient 0.2 to 4.5) and the gain of cell 1 fell to 1.5 to 2.2. Ib follows mobility times T squared, so each overdrive grows with T, by a factor of 1.6 from -25 to 125 C, and the output pair of cell 2 reached 1.1 to 1.4 V of overdrive when hot. The expression for Ib was also missing a factor m.
      - Risks tc and headroom.
      - m is about 1.45, which leaves M2 with 0.22 V of overdrive at -25 C. Each gain device holds at least 0.15 V at -25 C and at most 1.3 V at 125 C, and the expression for Ib is corrected. A third gain cell is the fallback.
      - gain bench at every corner, rows gain_overdrive_min/max (g1 and g2 are printed as well). tc bench at every corner, row tc.
-     - gain_overdrive_min 0.153 V, gain_overdrive_max 1.284 V, met at every corner. tc 15.9 to 38.9 ppm/C, met.
+     - gain_overdrive_min 0.160 V, gain_overdrive_max 1.278 V, met at every corner. tc 13.4 to 36.3 ppm/C, met.
    * - 5
      - ready was a count started when reset was released. On a 1 ms supply ramp, or when vdd dips to 1.5 V, ready rose or stayed high while vref was far from its final value.
      - Risks main and misleads the ADC.
      - The start-up raises good, shifted down to vddd, once the loop runs and the filter has been released. The mode controller synchronises good, counts POWERUP_CYCLES from it and drops ready as soon as good falls.
      - startup bench, row good_valid, and startup_slow bench, row good_valid_slow_ramp. The controller is not built (pending key mode_control), and the dip to 1.5 V has not been run (pending key crossings).
-     - good_valid 0.02 to 0.04%, met. good_valid_slow_ramp 17.1% at fast_hot, missed (pending).
+     - good_valid 0.02 to 0.13%, met. good_valid_slow_ramp 14.6% at fast_hot, missed (pending).
    * - 6
      - The fast legs of the buffer (about 250 unit devices) were switched at their gates. When they joined, they pulled the shared bias line down to about 0.04 V, both modes were off for about 1.3 us while the line recharged, and vref drifted. No bench toggled fast, so SWITCH_CYCLES had no source.
      - Risks main and the controller.
      - The mode switch steers the leg currents at their drains or cascodes, and the bias comes through two mirror stages. A mode bench toggles fast in both directions at every corner and then applies a kick, and SWITCH_CYCLES is taken from it.
      - mode bench at every corner, rows switch_time and mode_kick.
-     - switch_time 1277 ns at tt, 4135 and 4196 ns at slow_cold and fast_hot, missed (pending). mode_kick 476 to 628 ns, met.
+     - switch_time 1185 ns at tt, 4428 and 4139 ns at slow_cold and fast_hot, missed (pending). mode_kick 475 to 629 ns, met.
    * - 7
      - Settling was budgeted for a single pole. At 60 degrees of phase margin, reaching 0.5 mV takes 7.3 time constants, or 110 ns in fast mode with a 15 ns time constant. Because gm follows mobility, the time constant is 17% longer at 125 C.
      - Risks settle_fast and settle_lp.
      - The buffer is designed for 70 degrees of phase margin at 10 pF and at 11 pF, with time constants of 12 ns in fast mode and 110 ns in low-power mode at tt.
      - kick_fast and kick_lp benches at every corner, rows settle_fast and settle_lp. pm_buffer bench at 10 and 11 pF, rows pm_buffer_fast and pm_buffer_lp. The slow, hot, 3.0 V crossing has not been run (pending key crossings).
-     - settle_fast 50 to 67 ns and settle_lp 476 to 631 ns, met. pm_buffer 79 to 86 deg, met, but on a stand-in bias (pending key pm_buffer_bias).
+     - settle_fast 50 to 67 ns and settle_lp 475 to 632 ns, met. pm_buffer 79 to 86 deg, met, but on a stand-in bias (pending key pm_buffer_bias).
    * - 8
      - The low-power budget counted 18 Ib for the core. With the pair areas that the offset budget requires, the mirror gains G cost 31 Ib, which brings the total with the buffer to about 66 uA against the specification's 60 uA.
      - Risks idd_lp.
      - Ib is 1 uA, and the cells keep G near 1 and take their gain from the area ratio A. The budget counts each leg, about 25 Ib for the core.
      - kick_lp bench at tt, row idd_lp. The bench also prints the branch currents of the idle low-power state.
-     - idd_lp 47.2 uA at tt, met (38 uA at slow_cold and 62 uA at fast_hot, where the row does not apply).
+     - idd_lp 46.9 uA at tt, met (the same bench prints 36.8 uA at slow_cold and 62.1 uA at fast_hot, where the row does not apply).
    * - 9
      - At slow_cold the core can regulate only once vdd passes about 2.75 V, which is 9.2 us into a 10 us ramp to 3.0 V. Four to five filter time constants after that point leave no time for the loops and the buffer to settle.
      - Risks startup.
      - The filter bypass of finding 1 takes the filter out of the start-up, and the start-up budget is counted from the moment the core can regulate.
      - startup bench at every corner, row startup. The fast, cold, 3.6 V crossing has not been run (pending key crossings).
-     - startup 20.2 us at slow_cold, missed (pending); 18.2 us at fast_hot, met.
+     - startup 20.9 us at slow_cold, missed (pending); 18.4 us at fast_hot, met.
 
 Second reading of the plan
 --------------------------
@@ -95,13 +95,13 @@ Second reading of the plan
      - Misleads the ADC.
      - The start-up releases its delay only when vbg is above about 0.6 V and a vdd sense is satisfied. The delay is about 7 us at tt.
      - startup bench (10 us ramp), row good_valid, and startup_slow bench (1 ms ramp), row good_valid_slow_ramp. Each row takes the largest error of vref while good is high, at most 1%.
-     - good_valid_slow_ramp 0.41% at tt and 0.10% at slow_cold, met; 17.1% at fast_hot, missed (pending).
+     - good_valid_slow_ramp 0.33% at tt and 0.08% at slow_cold, met; 14.6% at fast_hot, missed (pending).
    * - 12
      - The error after each of the ten kicks and the mode-switch time were measured but held to no limit.
      - Leaves main and the controller unchecked.
      - Two project rows are added. bit_error holds main.bit_error_mv to at most 0.5 mV, taken 100 ns after each kick against the value settled before the first. switch_time holds mode.switch_ns to at most 2000 ns, which is SWITCH_CYCLES = 100 cycles of 20 ns.
      - main bench, row bit_error. mode bench, row switch_time.
-     - bit_error 0.23 to 0.39 mV, met. switch_time missed at the outer corners (pending).
+     - bit_error 0.23 to 0.35 mV, met. switch_time missed at the outer corners (pending).
    * - 13
      - The plan dropped the project's own script that measures LU.b and the wide-line spacings on the finished layout, which the specification asks for beside the kit's DRC.
      - Misses a required check.

@@ -24,36 +24,36 @@ This is a first cut on schematics with estimated wire loads. No block is drawn y
 
 ## Results
 
-Every figure below is from `signoff run signoff/gelref.toml`, run by .ci/run on a clean clone of commit 2e30e3b on 2026-12-25, on the schematics with estimated wire loads (no block is drawn). Later commits change only documents and signoff/pending. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.31 uA over the corners, all met). Each missed row stands in signoff/pending with its figures, so the verdict is SIGNOFF OPEN, not a sign-off.
+Every figure below is from `signoff run signoff/gelref.toml`, run by .ci/run on a clean clone of commit 8611869 on 2026-12-25, on the schematics with estimated wire loads (no block is drawn). Later commits change only documents and signoff/pending. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.76 to 1.31 uA over the corners, all met). signoff's spec check took 283 s in that run, and a whole .ci/run takes under 5 minutes on 8 cores. Each missed row stands in signoff/pending with its figures, so the verdict is SIGNOFF OPEN, not a sign-off.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| vref_typical | 1.00 to 1.25 V at tt | 1.0199 V | (tt only) | (tt only) | met |
-| vref_corners | 0.95 to 1.30 V | 1.0199 V | 1.0219 V | 1.0150 V | met |
-| tc | at most 100 ppm/C | 21.3 ppm/C | 38.9 ppm/C | 15.9 ppm/C | met |
-| tc_stretch | at most 40 ppm/C (stretch) | 21.3 ppm/C | 38.9 ppm/C | 15.9 ppm/C | met |
-| vref_sigma | at most 20 mV at tt | 20.42 mV | (tt only) | (tt only) | missed |
-| line | at most 6 mV | 2.27 mV | 1.82 mV | 3.11 mV | met |
-| noise | at most 400 uV rms at tt | 593 uV rms | (tt only) | (tt only) | missed |
-| settle_fast | at most 100 ns | 56.22 ns | 66.92 ns | 49.95 ns | met |
-| settle_lp | at most 1000 ns | 529.4 ns | 631.3 ns | 475.7 ns | met |
+| vref_typical | 1.00 to 1.25 V at tt | 1.0107 V | (tt only) | (tt only) | met |
+| vref_corners | 0.95 to 1.30 V | 1.0107 V | 1.0132 V | 1.0055 V | met |
+| tc | at most 100 ppm/C | 18.9 ppm/C | 36.3 ppm/C | 13.4 ppm/C | met |
+| tc_stretch | at most 40 ppm/C (stretch) | 18.9 ppm/C | 36.3 ppm/C | 13.4 ppm/C | met |
+| vref_sigma | at most 20 mV at tt | 16.37 mV | (tt only) | (tt only) | met |
+| line | at most 6 mV | 1.85 mV | 1.48 mV | 2.62 mV | met |
+| noise | at most 400 uV rms at tt | 624 uV rms | (tt only) | (tt only) | missed |
+| settle_fast | at most 100 ns | 56.05 ns | 67.25 ns | 49.85 ns | met |
+| settle_lp | at most 1000 ns | 527.9 ns | 632 ns | 474.6 ns | met |
 | idd_fast | at most 500 uA at tt | 320 uA | (tt only) | (tt only) | met |
-| idd_lp | at most 60 uA at tt | 47.2 uA | (tt only) | (tt only) | met |
-| psrr_stretch | at least 25 dB (stretch) | 32.6 dB | 34.8 dB | 32 dB | met |
-| startup | at most 20 us | 16.82 us | 20.18 us | 18.23 us | missed at slow_cold |
+| idd_lp | at most 60 uA at tt | 46.9 uA | (tt only) | (tt only) | met |
+| psrr_stretch | at least 25 dB (stretch) | 33.1 dB | 35.3 dB | 33.7 dB | met |
+| startup | at most 20 us | 17.17 us | 20.92 us | 18.44 us | missed at slow_cold |
 | pm_buffer_fast | at least 50 deg | 80.4 deg | 81.3 deg | 79.5 deg | met |
 | pm_buffer_lp | at least 50 deg | 85.7 deg | 85.9 deg | 85.4 deg | met |
-| pm_bias | at least 50 deg | 94.9 deg | 91.3 deg | 77.8 deg | met |
-| pm_gain | at least 50 deg | 73.7 deg | 78.9 deg | 77 deg | met |
-| bit_error | at most 0.5 mV | 0.39 mV | 0.23 mV | 0.298 mV | met |
-| good_valid | at most 1% | 0.0335 % | 0.0203 % | 0.0414 % | met |
-| good_valid_slow_ramp | at most 1% | 0.408 % | 0.0995 % | 17.1 % | missed at fast_hot |
-| switch_time | at most 2000 ns | 1277 ns | 4135 ns | 4196 ns | missed at slow_cold, fast_hot |
-| mode_kick | at most 1000 ns | 529 ns | 627.7 ns | 476.3 ns | met |
+| pm_bias | at least 50 deg | 95 deg | 90.2 deg | 77.1 deg | met |
+| pm_gain | at least 50 deg | 73.1 deg | 77.9 deg | 75 deg | met |
+| bit_error | at most 0.5 mV | 0.349 mV | 0.231 mV | 0.297 mV | met |
+| good_valid | at most 1% | 0.0414 % | 0.0153 % | 0.126 % | met |
+| good_valid_slow_ramp | at most 1% | 0.329 % | 0.0809 % | 14.6 % | missed at fast_hot |
+| switch_time | at most 2000 ns | 1185 ns | 4428 ns | 4139 ns | missed at slow_cold, fast_hot |
+| mode_kick | at most 1000 ns | 527.5 ns | 628.5 ns | 475.2 ns | met |
 | npn_vd2_sigma | at most 1 mV at tt | 0.71 mV | (tt only) | (tt only) | met |
 | npn_dvd_sigma | at most 1.2 mV at tt | 0.907 mV | (tt only) | (tt only) | met |
-| gain_overdrive_min | at least 0.15 V | 0.155 V | 0.153 V | 0.157 V | met |
-| gain_overdrive_max | at most 1.3 V | 1.279 V | 1.275 V | 1.284 V | met |
+| gain_overdrive_min | at least 0.15 V | 0.162 V | 0.160 V | 0.163 V | met |
+| gain_overdrive_max | at most 1.3 V | 1.274 V | 1.269 V | 1.278 V | met |
 | saturation_margin | at least 0.05 V | -0.066 V | -0.017 V | -0.119 V | missed |
 | model_error | as locked | not built | not built | not built | pending |
 | logic_failures | as locked | not built | not built | not built | pending |
@@ -75,7 +75,7 @@ Every figure below is from `signoff run signoff/gelref.toml`, run by .ci/run on 
 
 ## Output value
 
-vref sits near 1.02 V, not the 1.2 V of a silicon bandgap, because the npn13G2 model extrapolates to 1.056 V at 0 K and the temperature coefficient row binds. The gain is therefore set for the least box coefficient rather than for a round output voltage. The plan expected that point near a gain of 8.7 and 1.07 V. In this circuit the gain bench finds it at g1 g2 = 7.7 (g1 = 2.90, g2 = 2.67) with vbg at 1.02 V, because Ib and the cells' overdrives follow the square law only approximately.
+vref sits near 1.01 V, not the 1.2 V of a silicon bandgap, because the npn13G2 model extrapolates to 1.056 V at 0 K and the temperature coefficient row binds. The gain is therefore set for the least box coefficient rather than for a round output voltage. The plan expected that point near a gain of 8.7 and 1.07 V. In this circuit the gain bench finds it at g1 g2 = 7.6 (g1 = 2.73, g2 = 2.79) with vbg at 1.01 V, because Ib and the cells' overdrives follow the square law only approximately.
 
 ## Set-up
 
