@@ -24,7 +24,7 @@ This is a first cut on schematics with estimated wire loads. No block is drawn y
 
 ## Results
 
-Every figure below is from `signoff run signoff/gelref.toml`, run by .ci/run on a clean clone of commit 8611869 on 2026-12-25, on the schematics with estimated wire loads (no block is drawn). Later commits change only documents and signoff/pending. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.76 to 1.31 uA over the corners, all met). signoff's spec check took 283 s in that run, and a whole .ci/run takes under 5 minutes on 8 cores. Each missed row stands in signoff/pending with its figures, so the verdict is SIGNOFF OPEN, not a sign-off.
+Every figure below is from `signoff run signoff/gelref.toml`, run by .ci/run on a clean clone of commit 8611869 on 2026-12-25, on the schematics with estimated wire loads (no block is drawn). Later commits change only documents and signoff/pending. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.76 to 1.31 uA over the corners, all met). signoff's spec check took 283 s in that run, and a later .ci/run of the documents-only commits took 303 s in all on 8 cores. Each missed row stands in signoff/pending with its figures, so the verdict is SIGNOFF OPEN, not a sign-off.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
