@@ -20,8 +20,16 @@ foreach t -25 -10 5 20 35 50 65 80 95 110 125
     quit 1
   end
   let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+
+  * a failed meas keeps the value of the previous temperature, so each starts at -1
+  let vref_t = -1
+  let ib_t = -1
   meas tran vref_t avg v(vref) from=38u to=40u
   meas tran ib_t avg ib from=38u to=40u
+  if vref_t < 0
+    echo "tc: no vref at $t C"
+    quit 1
+  end
   set vref_list = ( $vref_list $&vref_t )
   set ib_list = ( $ib_list $&ib_t )
 end

@@ -85,7 +85,7 @@ test post-main-nine {a conversion with nine kicks is refused} -setup {
 } -returnCodes error -match glob -result {*expected ten kicks, found 9*}
 
 # vref disturbed by each toggle of fast, then by a kick
-proc mode_record {path steps taus} {
+proc mode_record {path steps taus {kickLead 0.0}} {
     lassign $steps raiseStep lowerStep kickStep
     lassign $taus raiseTau lowerTau kickTau
     set handle [open $path w]
@@ -96,10 +96,10 @@ proc mode_record {path steps taus} {
         set connect [expr {$time >= 10e-6 ? 3.3 : 0.0}]
         if {$time >= 2e-6 && $time < 6e-6} {
             set vref [expr {$vref + $raiseStep * exp(-($time - 2e-6) / $raiseTau)}]
-        } elseif {$time >= 6e-6 && $time < 10e-6} {
+        } elseif {$time >= 6e-6 && $time < 10e-6 - $kickLead} {
             set vref [expr {$vref + $lowerStep * exp(-($time - 6e-6) / $lowerTau)}]
-        } elseif {$time >= 10e-6} {
-            set vref [expr {$vref - $kickStep * exp(-($time - 10e-6) / $kickTau)}]
+        } elseif {$time >= 10e-6 - $kickLead} {
+            set vref [expr {$vref - $kickStep * exp(-($time - 10e-6 + $kickLead) / $kickTau)}]
         }
         puts $handle [format "%.9e %.9e %.9e %.9e %.9e %.9e" $time $vref $time $drive $time $connect]
     }
@@ -127,6 +127,13 @@ test post-mode-quiet {toggles that stay within 0.5 mV take no time} -setup {
 } -body {
     format %.0f [value_of [run_post mode $folder] switch_ns]
 } -result 0
+
+test post-mode-kick-lead {a kick switch that conducts 5 ns before its drive crosses half swing stays out of the switch window} -setup {
+    set folder [makeDirectory mode_lead]
+    mode_record [file join $folder mode.txt] {0.002 -0.01 0.097} {20e-9 100e-9 100e-9} 5e-9
+} -body {
+    format %.0f [value_of [run_post mode $folder] switch_ns]
+} -result 300
 
 test post-unknown {an unknown figure kind is refused} -body {
     run_post noise [temporaryDirectory]
