@@ -1,16 +1,18 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
 CELLS := npn_array ptat_loop startup gain_cells filter buffer level_shifter
+DRAWN := npn_array
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+.PHONY: all netlists layout main test unit signoff clean
 
-.PHONY: all netlists main test unit signoff clean
-
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
@@ -30,13 +32,22 @@ build/lvs/%.spice: xschem/%.sch
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-main: netlists
+# magic reads its script from the project's root; a script that stops leaves no GDS behind
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	timeout 900 magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+main: netlists layout
 	signoff sim signoff/gelref.toml main --corner tt
 
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: netlists unit signoff
