@@ -7,7 +7,7 @@ vsup supply 0 pwl(0 0 10u {vdd})
 rsup supply vdd 1
 vfast fast_drive 0 {vddd}
 
-.save v(vref) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+.save v(vref) v(ib_probe)
 .control
 set num_threads=1
 tran 20n 30u
@@ -15,7 +15,7 @@ if length(time) < 100
   echo "dcop: transient did not run"
   quit 1
 end
-let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+let ib = v(ib_probe)
 meas tran ib_ua avg ib from=29u to=30u
 meas tran vref_v avg v(vref) from=29u to=30u
 .endc

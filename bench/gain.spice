@@ -7,10 +7,14 @@ xcore vdd 0 vfilt ibuf good_hv core
 * the buffer's bias diode
 xbias ibuf ibuf vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
 
+* Ib in uA: the 16 units of Q2 carry 1 uA at the lone unit's density
+.include $ROOT/bench/ib_probe.spice
+bib ib_probe 0 v=exp((v(xcore.xloops.vd2)-v(vunit))/(8.617333e-5*(temper+273.15)))
+
 .control
 set num_threads=1
 save v(xcore.xloops.vd1) v(xcore.xloops.vd2) v(xcore.v1) v(xcore.vbg) v(xcore.xloops.xgain.s1) v(xcore.xloops.xgain.s2i) v(xcore.xloops.xgain.s2o)
-+ @q.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
++ v(ib_probe)
 + @n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vth]
 + @n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vth]
 + @n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vth]
@@ -47,7 +51,7 @@ if length(v(xcore.vbg)) = 31
   let g1_27 = g1[10] + 0.4 * (g1[11] - g1[10])
   let g2_27 = g2[10] + 0.4 * (g2[11] - g2[10])
   let vbg_27 = v(xcore.vbg)[10] + 0.4 * (v(xcore.vbg)[11] - v(xcore.vbg)[10])
-  let ib = 16e6*@q.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+  let ib = v(ib_probe)
   let ib_ua = vecmin(ib)
   let g1_ppm = 1e6 * (vecmax(g1) - vecmin(g1)) / (g1_27 * 150)
   let g2_ppm = 1e6 * (vecmax(g2) - vecmin(g2)) / (g2_27 * 150)

@@ -11,7 +11,7 @@ vfast fast_drive 0 {vddd}
 vhold hold_drive 0 pwl(0 {vdd} 49.998u {vdd} 49.999u 0)
 vconn conn_drive 0 pwl(0 0 50u 0 50.001u {vdd})
 
-.save v(vref) v(conn) i(vsup) i(vlogic) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+.save v(vref) v(conn) i(vsup) i(vlogic) v(ib_probe)
 .control
 set num_threads=1
 tran 0.1n 53.5u 48u 1n
@@ -19,7 +19,7 @@ if length(time) < 100
   echo "kick_fast: transient did not run"
   quit 1
 end
-let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+let ib = v(ib_probe)
 let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
 

@@ -11,7 +11,7 @@ vfast fast_drive 0 0
 vhold hold_drive 0 pwl(0 {vdd} 49.998u {vdd} 49.999u 0)
 vconn conn_drive 0 pwl(0 0 50u 0 50.001u {vdd})
 
-.save v(vref) v(conn) i(vsup) i(vlogic) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+.save v(vref) v(conn) i(vsup) i(vlogic) v(ib_probe)
 + @n.xdut.xbuf.xmtail.nsg13_hv_pmos[ids] @n.xdut.xbuf.xmtail_fast.nsg13_hv_pmos[ids]
 + @n.xdut.xbuf.xmsinka.nsg13_hv_nmos[ids] @n.xdut.xbuf.xmsinka_fast.nsg13_hv_nmos[ids]
 + @n.xdut.xbuf.xmfeed.nsg13_hv_pmos[ids] @n.xdut.xbuf.xmfast_p.nsg13_hv_pmos[ids]
@@ -23,7 +23,7 @@ if length(time) < 100
   echo "kick_lp: transient did not run"
   quit 1
 end
-let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+let ib = v(ib_probe)
 let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
 

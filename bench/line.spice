@@ -7,7 +7,7 @@ vsup supply 0 pwl(0 0 10u 3.0 30u 3.0 50u 3.6 55u 3.6)
 rsup supply vdd 1
 vfast fast_drive 0 {vddd}
 
-.save v(vref) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+.save v(vref) v(ib_probe)
 .control
 set num_threads=1
 tran 10n 55u 29u
@@ -15,7 +15,7 @@ if length(time) < 100
   echo "line: transient did not run"
   quit 1
 end
-let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+let ib = v(ib_probe)
 let ib_min = vecmin(ib)
 echo "ib_ua = $&ib_min"
 meas tran vref_lo avg v(vref) from=29.5u to=30u

@@ -10,7 +10,7 @@ vfast fast_drive 0 {vddd}
 vhold hold_drive 0 pulse({vdd} 0 39.998u 1n 1n 120n 125n 10)
 vconn conn_drive 0 pulse(0 {vdd} 40u 1n 1n 110n 125n 10)
 
-.save v(vref) v(conn) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+.save v(vref) v(conn) v(ib_probe)
 .control
 set num_threads=1
 tran 1n 41.5u 39.9u
@@ -18,7 +18,7 @@ if length(time) < 100
   echo "main: transient did not run"
   quit 1
 end
-let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+let ib = v(ib_probe)
 let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
 wrdata main.txt v(vref) v(conn)

@@ -9,7 +9,7 @@ vfast fast_drive 0 pwl(0 0 30u 0 30.001u {vddd} 40u {vddd} 40.001u 0)
 vhold hold_drive 0 pwl(0 {vdd} 49.998u {vdd} 49.999u 0)
 vconn conn_drive 0 pwl(0 0 50u 0 50.001u {vdd})
 
-.save v(vref) v(fast_drive) v(conn) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+.save v(vref) v(fast_drive) v(conn) v(ib_probe)
 .control
 set num_threads=1
 tran 1n 54u 29u
@@ -17,7 +17,7 @@ if length(time) < 100
   echo "mode: transient did not run"
   quit 1
 end
-let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+let ib = v(ib_probe)
 let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
 wrdata mode.txt v(vref) v(fast_drive) v(conn)

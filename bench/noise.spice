@@ -14,9 +14,9 @@ rnoise_in noise_in 0 1meg
 
 .control
 set num_threads=1
-save all @q.xcore.xnpn.xq2_1.qnpn13g2[ic]
+save all
 op
-let ib = 16e6*@q.xcore.xnpn.xq2_1.qnpn13g2[ic]
+let ib = v(ib_probe)
 echo "ib_ua = $&ib"
 noise v(vref) vnoise_in dec 20 10 10meg
 setplot noise2

@@ -19,3 +19,7 @@ vprobe_cell2 vbga vbg dc 0 ac {ac_cell2}
 .nodeset v(xcore.xgain.nc)=0.77 v(xcore.xgain.x1)=0.77 v(xcore.xgain.x2)=0.77 v(xcore.xptat.d2)=0.77
 .nodeset v(good_hv)={vdd} v(xcore.byp)=0 v(xcore.xstart.delay)={vdd} v(xcore.xstart.hold)=0.02
 .nodeset v(xcore.xstart.running)={vdd-0.04} v(xcore.xstart.stopped)=0 v(xcore.xstart.delay_b)=0 v(xcore.xstart.delay_buf)={vdd}
+
+* Ib in uA: the 16 units of Q2 carry 1 uA at the lone unit's density
+.include $ROOT/bench/ib_probe.spice
+bib ib_probe 0 v=exp((v(xcore.vd2)-v(vunit))/(8.617333e-5*(temper+273.15)))

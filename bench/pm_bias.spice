@@ -5,9 +5,9 @@ pm_bias: ptat loop gain, broken between its amplifier output and the nmos legs
 
 .control
 set num_threads=1
-save v(ao) v(ag) @q.xcore.xnpn.xq2_1.qnpn13g2[ic]
+save v(ao) v(ag) v(ib_probe)
 op
-let ib_ua = 16e6*@q.xcore.xnpn.xq2_1.qnpn13g2[ic]
+let ib_ua = v(ib_probe)
 echo "ib_ua = $&ib_ua"
 
 ac dec 40 10 100meg

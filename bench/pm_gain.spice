@@ -5,9 +5,9 @@ pm_gain: loop gains of the two gain cells, each broken at its amplifier output
 
 .control
 set num_threads=1
-save v(v1a) v(v1) v(vbga) v(vbg) @q.xcore.xnpn.xq2_1.qnpn13g2[ic]
+save v(v1a) v(v1) v(vbga) v(vbg) v(ib_probe)
 op
-let ib_ua = 16e6*@q.xcore.xnpn.xq2_1.qnpn13g2[ic]
+let ib_ua = v(ib_probe)
 echo "ib_ua = $&ib_ua"
 
 * cell 1

@@ -7,7 +7,7 @@ vsup supply 0 pwl(0 0 10u {vdd})
 vripple vdd supply sin(0 10m 1meg 30u 0 0)
 vfast fast_drive 0 {vddd}
 
-.save v(vref) v(vdd) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+.save v(vref) v(vdd) v(ib_probe)
 .control
 set num_threads=1
 tran 2n 40u 35u
@@ -15,7 +15,7 @@ if length(time) < 100
   echo "psrr: transient did not run"
   quit 1
 end
-let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+let ib = v(ib_probe)
 let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
 

@@ -5,11 +5,11 @@ vsup supply 0 pwl(0 0 1m {vdd})
 rsup supply vdd 1
 vfast fast_drive 0 0
 
-.save v(vref) v(good) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+.save v(vref) v(good) v(ib_probe)
 .control
 set num_threads=1
 tran 100n 1.05m
-let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+let ib = v(ib_probe)
 let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
 wrdata startup.txt v(vref) v(good)

@@ -7,7 +7,7 @@ vsup supply 0 pwl(0 0 10u {vdd})
 rsup supply vdd 1
 vfast fast_drive 0 {vddd}
 
-.save v(vref) @q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+.save v(vref) v(ib_probe)
 .control
 set num_threads=1
 set vref_list = ( )
@@ -19,7 +19,7 @@ foreach t -25 -10 5 20 35 50 65 80 95 110 125
     echo "tc: transient at $t C did not run"
     quit 1
   end
-  let ib = 16e6*@q.xdut.xcore.xloops.xnpn.xq2_1.qnpn13g2[ic]
+  let ib = v(ib_probe)
 
   * a failed meas keeps the value of the previous temperature, so each starts at -1
   let vref_t = -1
