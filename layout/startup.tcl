@@ -1,0 +1,9 @@
+source layout/placement.tcl
+place::begin startup
+
+set y [place::row startup 0.0 {mrd mkn msn msk mon mos mdr1 mdr2 mi1n mi2n mi3n mi4n mkp mip msp ms1 ms2}]
+set y [place::row startup $y {mr1 mr2 mr3 mr4}]
+set y [place::row startup $y {min mop md mi1p mi2p mi3p mi4p cd}]
+
+place::finish
+place::write startup
