@@ -10,7 +10,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout main test unit signoff clean
+.PHONY: all netlists layout pictures main test unit signoff clean
 
 all: netlists layout
 
@@ -40,6 +40,13 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	timeout 900 magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# pictures of the drawn leaves for doc/, committed; CI does not make them
+PYTHON_EXE ?= python3
+pictures: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 main: netlists layout
 	signoff sim signoff/gelref.toml main --corner tt
