@@ -1,5 +1,5 @@
 source layout/placement.tcl
-place::begin filter
+place::begin filter {byp bypb vss vdd vbg vfilt}
 
 # the filter and bypass devices side by side, a charge dummy at each end; c_filt above
 set y [place::row filter 0.0 {mbd1 mr mb mbd2}]

@@ -14,6 +14,7 @@ namespace eval place {
     variable rows {}
     variable right 0.0
     variable reach
+    variable first {}
 }
 
 proc place::rect {layer x1 y1 x2 y2} {
@@ -28,8 +29,11 @@ proc place::microns {value} {
     return [expr {$value * 1e6}]
 }
 
-proc place::begin {cell} {
+# first: nets whose tracks come first in every channel, in that order, so that supplies can
+# sit between switching lines and quiet ones; the rest follow in alphabetical order
+proc place::begin {cell {first {}}} {
     variable devices
+    set place::first $first
     variable order
     variable ports
     set file [open build/lvs/$cell.spice]
@@ -137,7 +141,13 @@ proc place::row {parent y items} {
     }
     set right [expr {max($right, $x)}]
     set channel [expr {$top + 2.0}]
-    lappend rows [list $channel [lsort $used] $members]
+    set ordered {}
+    foreach net [concat $place::first [lsort $used]] {
+        if {$net in $used && $net ni $ordered} {
+            lappend ordered $net
+        }
+    }
+    lappend rows [list $channel $ordered $members]
     return [expr {$channel + [llength $used] * $place::pitch + 2.0}]
 }
 
