@@ -10,7 +10,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout pictures main test unit signoff clean
+.PHONY: all netlists layout pictures crossings main test unit signoff clean
 
 all: netlists layout
 
@@ -47,6 +47,10 @@ pictures: $(DRAWN:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+crossings: netlists layout
+	tclsh scripts/crossings.tcl
 
 main: netlists layout
 	signoff sim signoff/gelref.toml main --corner tt
