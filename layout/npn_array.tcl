@@ -1,5 +1,3 @@
-# npn_array: Q1 (128 units) and Q2 (16 units) of npn13G2 in one 12 by 12 common-centroid array,
-# with a ring of dummy units and a substrate tie ring around it
 set size 12
 set pitch_x 6.7
 set pitch_y 7.11

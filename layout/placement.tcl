@@ -1,7 +1,6 @@
-# Procedures shared by the layout scripts of the core's leaves. A script names the rows and
-# the order of the devices in each; sizes and nets come from the leaf's LVS netlist. Each
-# terminal rises on metal3 to its net's metal4 track in the channel above its row, and each
-# track meets its net's metal3 trunk on the left.
+# sizes and nets come from the leaf's LVS netlist, so a layout script names only its rows and
+# their order; terminals rise on metal3 to metal4 tracks above each row, and trunks on the left
+# join the tracks
 
 namespace eval place {
     variable pitch 1.2
