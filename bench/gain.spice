@@ -92,91 +92,133 @@ if length(v(xcore.vbg)) = 31
   echo "ib_ua = $&ib_ua"
 
   * saturation margin |vds| - |vdsat| of the pairs, sinks, tails and amplifier inputs
-  echo "saturation margins at 25 C, V:"
+  echo "saturation margins at -25, 25 and 125 C, V:"
   let sat_margin_min_v = 10
   let margin = abs(@n.xcore.xloops.xptat.xm1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xptat.xm1.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xptat.xm1 $&at25"
+  let at_hot = margin[30]
+  echo "  xptat.xm1 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xptat.xm2.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xptat.xm2.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xptat.xm2 $&at25"
+  let at_hot = margin[30]
+  echo "  xptat.xm2 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xptat.xmt1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xptat.xmt1.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xptat.xmt1 $&at25"
+  let at_hot = margin[30]
+  echo "  xptat.xmt1 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xptat.xma1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xptat.xma1.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xptat.xma1 $&at25"
+  let at_hot = margin[30]
+  echo "  xptat.xma1 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xptat.xma2.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xptat.xma2.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xptat.xma2 $&at25"
+  let at_hot = margin[30]
+  echo "  xptat.xma2 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xm1a $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xm1a $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xm1b $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xm1b $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xmp1t1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp1t1.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xmp1t1 $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xmp1t1 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xmp1x.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp1x.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xmp1x $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xmp1x $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xmp1y.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp1y.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xmp1y $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xmp1y $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xm2a $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xm2a $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xm2b $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xm2b $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xm2c $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xm2c $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xm2d $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xm2d $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xmp2i1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp2i1.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xmp2i1 $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xmp2i1 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xmp2o1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp2o1.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xmp2o1 $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xmp2o1 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xmp2x.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp2x.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xmp2x $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xmp2x $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xmp2y.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xmp2y.nsg13_hv_pmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xmp2y $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xmp2y $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xptat.xmn2.nsg13_hv_nmos[vds]) - abs(@n.xcore.xloops.xptat.xmn2.nsg13_hv_nmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xptat.xmn2 $&at25"
+  let at_hot = margin[30]
+  echo "  xptat.xmn2 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xmn1s1.nsg13_hv_nmos[vds]) - abs(@n.xcore.xloops.xgain.xmn1s1.nsg13_hv_nmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xmn1s1 $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xmn1s1 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   let margin = abs(@n.xcore.xloops.xgain.xmn2s1.nsg13_hv_nmos[vds]) - abs(@n.xcore.xloops.xgain.xmn2s1.nsg13_hv_nmos[vdss])
+  let at_cold = margin[0]
   let at25 = margin[10]
-  echo "  xgain.xmn2s1 $&at25"
+  let at_hot = margin[30]
+  echo "  xgain.xmn2s1 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
   echo "sat_margin_min_v = $&sat_margin_min_v"
 end

@@ -36,6 +36,12 @@ C {devices/lab_pin.sym} 400 430 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=C_FILT4 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 470 0 1 {name=l36 sig_type=std_logic lab=vfilt}
 C {devices/lab_pin.sym} 400 530 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C_FILT5 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 570 0 1 {name=l38 sig_type=std_logic lab=vfilt}
+C {devices/lab_pin.sym} 400 630 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=C_FILT6 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 670 0 1 {name=l40 sig_type=std_logic lab=vfilt}
+C {devices/lab_pin.sym} 400 730 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MBD1 l=12.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l12 sig_type=std_logic lab=bypb}

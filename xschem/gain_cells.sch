@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 1140 170 0 1 {name=l26 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1100 140 0 0 {name=l27 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 1140 140 0 1 {name=l28 sig_type=std_logic lab=s1}
 T {M1 over A1 = 3.3, at G = 2} 1100 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 140 0 0 {name=M1B l=12u w=4.52u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 140 0 0 {name=M1B l=12u w=4.55u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 110 0 1 {name=l29 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l30 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 1380 140 0 0 {name=l31 sig_type=std_logic lab=v1}
@@ -60,23 +60,23 @@ C {devices/lab_pin.sym} 1980 170 0 1 {name=l38 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 1940 140 0 0 {name=l39 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1980 140 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {2 Ib through two units halves the relative noise of a single one} 1940 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 140 0 0 {name=MN1C1 l=28u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 140 0 0 {name=MN1C1 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 110 0 1 {name=l41 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2260 170 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 140 0 0 {name=l43 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2260 140 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 140 0 0 {name=MN1C2 l=28u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 140 0 0 {name=MN1C2 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2540 110 0 1 {name=l45 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2540 170 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 140 0 0 {name=l47 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2540 140 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 140 0 0 {name=MN1S1 l=28u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 140 0 0 {name=MN1S1 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 110 0 1 {name=l49 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 2820 170 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2780 140 0 0 {name=l51 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2820 140 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {two nc units sink 2 Ib; 1% of sink error moves vbg by 18 mV} 2780 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3080 140 0 0 {name=MN1S2 l=28u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3080 140 0 0 {name=MN1S2 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3100 110 0 1 {name=l53 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 3100 170 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3060 140 0 0 {name=l55 sig_type=std_logic lab=nc}
@@ -157,13 +157,13 @@ C {devices/lab_pin.sym} 860 650 0 1 {name=l108 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 820 620 0 0 {name=l109 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 860 620 0 1 {name=l110 sig_type=std_logic lab=s2i}
 T {wide enough to split the tail evenly, 0.16 V at -25 C} 820 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 620 0 0 {name=MN2A l=40u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 620 0 0 {name=MN2A l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 590 0 1 {name=l111 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1140 650 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 620 0 0 {name=l113 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1140 620 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {long and wide for matching, near 0.77 V} 1100 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 620 0 0 {name=MN2B l=40u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 620 0 0 {name=MN2B l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 590 0 1 {name=l115 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1420 650 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 620 0 0 {name=l117 sig_type=std_logic lab=db}
@@ -202,23 +202,23 @@ C {devices/lab_pin.sym} 1420 890 0 1 {name=l140 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 1380 860 0 0 {name=l141 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 1420 860 0 1 {name=l142 sig_type=std_logic lab=s2o}
 T {sets g2 = 2.67, which puts the least box TC near vbg = 1.02 V at tt} 1380 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 860 0 0 {name=MN2S1 l=40u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 860 0 0 {name=MN2S1 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 830 0 1 {name=l143 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1700 890 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 860 0 0 {name=l145 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1700 860 0 1 {name=l146 sig_type=std_logic lab=vss}
 T {two copies of MN2A set G = 2} 1660 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 860 0 0 {name=MN2S2 l=40u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 860 0 0 {name=MN2S2 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 830 0 1 {name=l147 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1980 890 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 860 0 0 {name=l149 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1980 860 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 860 0 0 {name=MN2D1 l=40u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 860 0 0 {name=MN2D1 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 830 0 1 {name=l151 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 2260 890 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 860 0 0 {name=l153 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 2260 860 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 860 0 0 {name=MN2D2 l=40u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 860 0 0 {name=MN2D2 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2540 830 0 1 {name=l155 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 2540 890 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2500 860 0 0 {name=l157 sig_type=std_logic lab=y2}

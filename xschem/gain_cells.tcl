@@ -10,13 +10,13 @@ pmos MP1T2 s1 pb vdd vdd 4u 8u 1
 pmos MP1T3 s1 pb vdd vdd 4u 8u 1
 pmos MP1T4 s1 pb vdd vdd 4u 8u 1
 pmos M1A x1 vd2 s1 s1 2.91u 12u 1 "M1 over A1 = 3.3, at G = 2"
-pmos M1B y1 v1 s1 s1 4.52u 12u 1 "sets g1 = 2.73 with M1A; 0.04u wider gives about 0.05 more"
+pmos M1B y1 v1 s1 s1 4.55u 12u 1 "sets g1 = 2.73 with M1A; 0.04u wider gives about 0.05 more"
 pmos MP1C1 nc pb vdd vdd 4u 8u 1 "the sinks get their own diode: 400 um2 of gate on nb put a zero in the ptat loop"
 pmos MP1C2 nc pb vdd vdd 4u 8u 1 "2 Ib through two units halves the relative noise of a single one"
-nmos MN1C1 nc nc vss vss 14u 28u 1
-nmos MN1C2 nc nc vss vss 14u 28u 1
-nmos MN1S1 x1 nc vss vss 14u 28u 1 "two nc units sink 2 Ib; 1% of sink error moves vbg by 18 mV"
-nmos MN1S2 x1 nc vss vss 14u 28u 1
+nmos MN1C1 nc nc vss vss 5u 50u 1
+nmos MN1C2 nc nc vss vss 5u 50u 1
+nmos MN1S1 x1 nc vss vss 5u 50u 1 "two nc units sink 2 Ib; 1% of sink error moves vbg by 18 mV"
+nmos MN1S2 x1 nc vss vss 5u 50u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
 group "cell 1 amplifier"
@@ -35,8 +35,8 @@ pmos MP2I1 s2i pb vdd vdd 2u 4u 1
 pmos MP2I2 s2i pb vdd vdd 2u 4u 1
 pmos M2A da vd2 s2i s2i 6.2u 12u 1 "0.3 V overdrive at 27 C"
 pmos M2B db v1 s2i s2i 16.0u 12u 1 "wide enough to split the tail evenly, 0.16 V at -25 C"
-nmos MN2A da da vss vss 20u 40u 1 "long and wide for matching, near 0.77 V"
-nmos MN2B db db vss vss 20u 40u 1
+nmos MN2A da da vss vss 14u 56u 1 "long and wide for matching, near 0.77 V"
+nmos MN2B db db vss vss 14u 56u 1
 
 group "cell 2 output pair"
 pmos MP2O1 s2o pb vdd vdd 2u 4u 1 "four pb units feed 4 Ib"
@@ -45,10 +45,10 @@ pmos MP2O3 s2o pb vdd vdd 2u 4u 1
 pmos MP2O4 s2o pb vdd vdd 2u 4u 1
 pmos M2C x2 vd2 s2o s2o 1.82u 12u 1 "gain knob: M2C and M2D 2% narrower give 1% more total gain"
 pmos M2D y2 vbg s2o s2o 5.6u 12u 1 "sets g2 = 2.67, which puts the least box TC near vbg = 1.02 V at tt"
-nmos MN2S1 x2 da vss vss 20u 40u 1 "two copies of MN2A set G = 2"
-nmos MN2S2 x2 da vss vss 20u 40u 1
-nmos MN2D1 y2 y2 vss vss 20u 40u 1
-nmos MN2D2 y2 y2 vss vss 20u 40u 1
+nmos MN2S1 x2 da vss vss 14u 56u 1 "two copies of MN2A set G = 2"
+nmos MN2S2 x2 da vss vss 14u 56u 1
+nmos MN2D1 y2 y2 vss vss 14u 56u 1
+nmos MN2D2 y2 y2 vss vss 14u 56u 1
 
 group "cell 2 amplifier"
 pmos MP2A1 t2 pb vdd vdd 2u 4u 1 "four pb units: the amplifier slews its load faster than the pair slews x2, else a kick leaves a limit cycle"

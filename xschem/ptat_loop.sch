@@ -50,6 +50,16 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l23 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 150 0 0 {name=MT3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 120 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l80 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 820 180 0 1 {name=l81 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 820 150 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 150 0 0 {name=MT4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 120 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 150 0 0 {name=l84 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1020 180 0 1 {name=l85 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1020 150 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MAT1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=pb}
@@ -60,50 +70,80 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l31 sig_type=std_logic lab=amp_tail}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M1 l=12u w=9.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 150 0 0 {name=MAT3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 120 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 150 0 0 {name=l88 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1220 180 0 1 {name=l89 sig_type=std_logic lab=amp_tail}
+C {devices/lab_pin.sym} 1220 150 0 1 {name=l90 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 150 0 0 {name=MAT4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 120 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 150 0 0 {name=l92 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1420 180 0 1 {name=l93 sig_type=std_logic lab=amp_tail}
+C {devices/lab_pin.sym} 1420 150 0 1 {name=l94 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -150 0 0 {name=MT5 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -180 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 -150 0 0 {name=l96 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 820 -120 0 1 {name=l97 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 820 -150 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -150 0 0 {name=MT6 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -180 0 1 {name=l99 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 -150 0 0 {name=l100 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1020 -120 0 1 {name=l101 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1020 -150 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -150 0 0 {name=MAT5 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -180 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=l104 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1220 -120 0 1 {name=l105 sig_type=std_logic lab=amp_tail}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -150 0 0 {name=MAT6 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -180 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -150 0 0 {name=l108 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1420 -120 0 1 {name=l109 sig_type=std_logic lab=amp_tail}
+C {devices/lab_pin.sym} 1420 -150 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M1 l=12u w=28.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l33 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l34 sig_type=std_logic lab=vd1}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l35 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l36 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=M2 l=12u w=13.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 300 0 0 {name=M2 l=12u w=41.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l38 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l39 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l40 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MA1 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MA1 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l41 sig_type=std_logic lab=amp_tail}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l42 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l43 sig_type=std_logic lab=amp_mirror}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l44 sig_type=std_logic lab=amp_tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MA2 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MA2 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l45 sig_type=std_logic lab=amp_tail}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l46 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l47 sig_type=std_logic lab=ao}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l48 sig_type=std_logic lab=amp_tail}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 270 0 1 {name=l49 sig_type=std_logic lab=ao}
 C {devices/lab_pin.sym} 1000 330 0 1 {name=l50 sig_type=std_logic lab=d2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=ML1 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=ML1 l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l51 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l52 sig_type=std_logic lab=ag}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=ML2 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=ML2 l=20u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l55 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l56 sig_type=std_logic lab=ag}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MN1 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MN1 l=20u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l59 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l60 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MN2 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MN2 l=20u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l63 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l64 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MIB l=10u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MIB l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l67 sig_type=std_logic lab=ibuf}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l68 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l69 sig_type=std_logic lab=vss}
