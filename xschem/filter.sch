@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {triode 0.5u/25u with its gate on vdd: 320 kOhm and 98 kHz at tt} 0 -160 0 0 0.2 0.2 {}
-T {gate on vdd costs no current, and mobility and overdrive move the pole only 73 to 101 kHz over the corners} 0 -130 0 0 0.2 0.2 {}
-T {c_filt as four 28.85u plates, since the kit's generator draws plates up to 30 um} 400 120 0 0 0.2 0.2 {}
+T {triode 0.5u/25u with its gate on vdd: about 320 kOhm at tt} 0 -160 0 0 0.2 0.2 {}
+T {gate on vdd costs no current, and mobility and overdrive move the pole only 49 to 67 kHz over the corners} 0 -130 0 0 0.2 0.2 {}
+T {c_filt as six 28.85u plates (7.5 pF, 66 kHz at tt), since the kit's generator draws plates up to 30 um} 400 120 0 0 0.2 0.2 {}
 T {the bypass releases about 0.14 pC of channel charge on opening; half-size dummies on both sides, gated by bypb, take it back} 200 100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=vss}

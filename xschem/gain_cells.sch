@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 2820 110 0 1 {name=l49 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 2820 170 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2780 140 0 0 {name=l51 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2820 140 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {two nc units sink 2 Ib; 1% of sink error moves vbg by 18 mV} 2780 185 0 0 0.15 0.15 {}
+T {w/l 0.1 for 0.4 V of overdrive: 1% of sink error moves vbg by 18 mV, so their noise counts} 2780 185 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3080 140 0 0 {name=MN1S2 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3100 110 0 1 {name=l53 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 3100 170 0 1 {name=l54 sig_type=std_logic lab=vss}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1140 590 0 1 {name=l111 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1140 650 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 620 0 0 {name=l113 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1140 620 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {long and wide for matching, near 0.77 V} 1100 665 0 0 0.15 0.15 {}
+T {w/l 0.25 lowers the mirror gm, da stays below 0.9 V at 125 C} 1100 665 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 620 0 0 {name=MN2B l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 590 0 1 {name=l115 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1420 650 0 1 {name=l116 sig_type=std_logic lab=vss}
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 1420 830 0 1 {name=l139 sig_type=std_logic lab=s2o}
 C {devices/lab_pin.sym} 1420 890 0 1 {name=l140 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 1380 860 0 0 {name=l141 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 1420 860 0 1 {name=l142 sig_type=std_logic lab=s2o}
-T {sets g2 = 2.67, which puts the least box TC near vbg = 1.02 V at tt} 1380 905 0 0 0.15 0.15 {}
+T {sets g2 = 2.78, which puts vbg near 1.01 V at tt} 1380 905 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 860 0 0 {name=MN2S1 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 830 0 1 {name=l143 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1700 890 0 1 {name=l144 sig_type=std_logic lab=vss}

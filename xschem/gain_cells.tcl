@@ -15,7 +15,7 @@ pmos MP1C1 nc pb vdd vdd 4u 8u 1 "the sinks get their own diode: 400 um2 of gate
 pmos MP1C2 nc pb vdd vdd 4u 8u 1 "2 Ib through two units halves the relative noise of a single one"
 nmos MN1C1 nc nc vss vss 5u 50u 1
 nmos MN1C2 nc nc vss vss 5u 50u 1
-nmos MN1S1 x1 nc vss vss 5u 50u 1 "two nc units sink 2 Ib; 1% of sink error moves vbg by 18 mV"
+nmos MN1S1 x1 nc vss vss 5u 50u 1 "w/l 0.1 for 0.4 V of overdrive: 1% of sink error moves vbg by 18 mV, so their noise counts"
 nmos MN1S2 x1 nc vss vss 5u 50u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
@@ -35,7 +35,7 @@ pmos MP2I1 s2i pb vdd vdd 2u 4u 1
 pmos MP2I2 s2i pb vdd vdd 2u 4u 1
 pmos M2A da vd2 s2i s2i 6.2u 12u 1 "0.3 V overdrive at 27 C"
 pmos M2B db v1 s2i s2i 16.0u 12u 1 "wide enough to split the tail evenly, 0.16 V at -25 C"
-nmos MN2A da da vss vss 14u 56u 1 "long and wide for matching, near 0.77 V"
+nmos MN2A da da vss vss 14u 56u 1 "w/l 0.25 lowers the mirror gm, da stays below 0.9 V at 125 C"
 nmos MN2B db db vss vss 14u 56u 1
 
 group "cell 2 output pair"
@@ -44,7 +44,7 @@ pmos MP2O2 s2o pb vdd vdd 2u 4u 1
 pmos MP2O3 s2o pb vdd vdd 2u 4u 1
 pmos MP2O4 s2o pb vdd vdd 2u 4u 1
 pmos M2C x2 vd2 s2o s2o 1.82u 12u 1 "gain knob: M2C and M2D 2% narrower give 1% more total gain"
-pmos M2D y2 vbg s2o s2o 5.6u 12u 1 "sets g2 = 2.67, which puts the least box TC near vbg = 1.02 V at tt"
+pmos M2D y2 vbg s2o s2o 5.6u 12u 1 "sets g2 = 2.78, which puts vbg near 1.01 V at tt"
 nmos MN2S1 x2 da vss vss 14u 56u 1 "two copies of MN2A set G = 2"
 nmos MN2S2 x2 da vss vss 14u 56u 1
 nmos MN2D1 y2 y2 vss vss 14u 56u 1

@@ -6,11 +6,11 @@ S {}
 E {}
 T {pmos unit 2u/4u at pb carries Ib} 0 -160 0 0 0.25 0.25 {}
 T {two diode units fed by a 2 Ib leg, so the pb pole sits above 1 MHz} 0 -130 0 0 0.2 0.2 {}
-T {long leg keeps gm low against the amplifier pair} 0 680 0 0 0.2 0.2 {}
-T {m = 1.45 keeps M2 in strong inversion at -25 C, 9.6u/12u for 1 uA at 27 C} 400 400 0 0 0.2 0.2 {}
-T {200 um2 mirror for matching, w/l 0.5 keeps nb low so M1 and M2 stay saturated at 125 C} 400 680 0 0 0.2 0.2 {}
-T {4u/4u pair keeps 0.2 V on MA2 at fast_hot, gm still twice the leg's} 1200 400 0 0 0.2 0.2 {}
-T {miller cap from ao to d2, 0.6 pF for 66 deg at fast_hot} 1000 380 0 0 0.2 0.2 {}
+T {2/20 leg holds ao near 1.0 V at ff/125 C, so MA2 stays saturated} 0 680 0 0 0.2 0.2 {}
+T {m = 1.45 keeps M2 in strong inversion at -25 C; 28.8u/12u for 3 uA at 27 C, since the pair noise falls only with current} 400 400 0 0 0.2 0.2 {}
+T {w/l 1.5 at 3 Ib keeps nb where the start-up sense expects it, and M1 saturated at 125 C} 400 680 0 0 0.2 0.2 {}
+T {16u/4u pair on six units: its gm sets the gain margin where CC shorts MA2} 1200 400 0 0 0.2 0.2 {}
+T {miller cap from ao to d2, 3.75 pF: the loop bandwidth near 100 kHz also limits the pair noise} 1000 380 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=vd1}
