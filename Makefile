@@ -35,7 +35,8 @@ build/lvs/%.spice: xschem/%.sch
 # magic reads its script from the project's root; a script that stops leaves no GDS behind
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+# the leaves' scripts take sizes and nets from their LVS netlists
+build/layout/%.gds: layout/%.tcl layout/placement.tcl build/lvs/%.spice
 	@mkdir -p $(@D)
 	@rm -f $@
 	timeout 900 magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1

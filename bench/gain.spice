@@ -15,23 +15,23 @@ bib ib_probe 0 v=exp((v(xcore.xloops.vd2)-v(vunit))/(8.617333e-5*(temper+273.15)
 set num_threads=1
 save v(xcore.xloops.vd1) v(xcore.xloops.vd2) v(xcore.v1) v(xcore.vbg) v(xcore.xloops.xgain.s1) v(xcore.xloops.xgain.s2i) v(xcore.xloops.xgain.s2o)
 + v(ib_probe)
-+ @n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vth]
-+ @n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vth]
-+ @n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vth]
++ @n.xcore.xloops.xgain.xm1a1.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm1b1.nsg13_hv_pmos[vth]
++ @n.xcore.xloops.xgain.xm2a1.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm2b1.nsg13_hv_pmos[vth]
++ @n.xcore.xloops.xgain.xm2c1.nsg13_hv_pmos[vth] @n.xcore.xloops.xgain.xm2d1.nsg13_hv_pmos[vth]
 + @n.xcore.xloops.xptat.xm1.nsg13_hv_pmos[vds] @n.xcore.xloops.xptat.xm1.nsg13_hv_pmos[vdss]
 + @n.xcore.xloops.xptat.xm2.nsg13_hv_pmos[vds] @n.xcore.xloops.xptat.xm2.nsg13_hv_pmos[vdss]
 + @n.xcore.xloops.xptat.xmt1.nsg13_hv_pmos[vds] @n.xcore.xloops.xptat.xmt1.nsg13_hv_pmos[vdss]
 + @n.xcore.xloops.xptat.xma1.nsg13_hv_pmos[vds] @n.xcore.xloops.xptat.xma1.nsg13_hv_pmos[vdss]
 + @n.xcore.xloops.xptat.xma2.nsg13_hv_pmos[vds] @n.xcore.xloops.xptat.xma2.nsg13_hv_pmos[vdss]
-+ @n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vdss]
-+ @n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm1a1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm1a1.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm1b1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm1b1.nsg13_hv_pmos[vdss]
 + @n.xcore.xloops.xgain.xmp1t1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp1t1.nsg13_hv_pmos[vdss]
 + @n.xcore.xloops.xgain.xmp1x.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp1x.nsg13_hv_pmos[vdss]
 + @n.xcore.xloops.xgain.xmp1y.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp1y.nsg13_hv_pmos[vdss]
-+ @n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vdss]
-+ @n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vdss]
-+ @n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vdss]
-+ @n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm2a1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2a1.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm2b1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2b1.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm2c1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2c1.nsg13_hv_pmos[vdss]
++ @n.xcore.xloops.xgain.xm2d1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xm2d1.nsg13_hv_pmos[vdss]
 + @n.xcore.xloops.xgain.xmp2i1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp2i1.nsg13_hv_pmos[vdss]
 + @n.xcore.xloops.xgain.xmp2o1.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp2o1.nsg13_hv_pmos[vdss]
 + @n.xcore.xloops.xgain.xmp2x.nsg13_hv_pmos[vds] @n.xcore.xloops.xgain.xmp2x.nsg13_hv_pmos[vdss]
@@ -57,12 +57,12 @@ if length(v(xcore.vbg)) = 31
   let g2_ppm = 1e6 * (vecmax(g2) - vecmin(g2)) / (g2_27 * 150)
   let tc_vbg_ppm = 1e6 * (vecmax(v(xcore.vbg)) - vecmin(v(xcore.vbg))) / (vbg_27 * 150)
 
-  let ov1a = v(xcore.xloops.xgain.s1) - v(xcore.xloops.vd2) - @n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vth]
-  let ov1b = v(xcore.xloops.xgain.s1) - v(xcore.v1) - @n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vth]
-  let ov2a = v(xcore.xloops.xgain.s2i) - v(xcore.xloops.vd2) - @n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vth]
-  let ov2b = v(xcore.xloops.xgain.s2i) - v(xcore.v1) - @n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vth]
-  let ov2c = v(xcore.xloops.xgain.s2o) - v(xcore.xloops.vd2) - @n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vth]
-  let ov2d = v(xcore.xloops.xgain.s2o) - v(xcore.vbg) - @n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vth]
+  let ov1a = v(xcore.xloops.xgain.s1) - v(xcore.xloops.vd2) - @n.xcore.xloops.xgain.xm1a1.nsg13_hv_pmos[vth]
+  let ov1b = v(xcore.xloops.xgain.s1) - v(xcore.v1) - @n.xcore.xloops.xgain.xm1b1.nsg13_hv_pmos[vth]
+  let ov2a = v(xcore.xloops.xgain.s2i) - v(xcore.xloops.vd2) - @n.xcore.xloops.xgain.xm2a1.nsg13_hv_pmos[vth]
+  let ov2b = v(xcore.xloops.xgain.s2i) - v(xcore.v1) - @n.xcore.xloops.xgain.xm2b1.nsg13_hv_pmos[vth]
+  let ov2c = v(xcore.xloops.xgain.s2o) - v(xcore.xloops.vd2) - @n.xcore.xloops.xgain.xm2c1.nsg13_hv_pmos[vth]
+  let ov2d = v(xcore.xloops.xgain.s2o) - v(xcore.vbg) - @n.xcore.xloops.xgain.xm2d1.nsg13_hv_pmos[vth]
   let ov_min_v = vecmin(ov2a)
   if vecmin(ov2b) < ov_min_v
     let ov_min_v = vecmin(ov2b)
@@ -124,13 +124,13 @@ if length(v(xcore.vbg)) = 31
   let at_hot = margin[30]
   echo "  xptat.xma2 $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
-  let margin = abs(@n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm1a.nsg13_hv_pmos[vdss])
+  let margin = abs(@n.xcore.xloops.xgain.xm1a1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm1a1.nsg13_hv_pmos[vdss])
   let at_cold = margin[0]
   let at25 = margin[10]
   let at_hot = margin[30]
   echo "  xgain.xm1a $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
-  let margin = abs(@n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm1b.nsg13_hv_pmos[vdss])
+  let margin = abs(@n.xcore.xloops.xgain.xm1b1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm1b1.nsg13_hv_pmos[vdss])
   let at_cold = margin[0]
   let at25 = margin[10]
   let at_hot = margin[30]
@@ -154,25 +154,25 @@ if length(v(xcore.vbg)) = 31
   let at_hot = margin[30]
   echo "  xgain.xmp1y $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
-  let margin = abs(@n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2a.nsg13_hv_pmos[vdss])
+  let margin = abs(@n.xcore.xloops.xgain.xm2a1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2a1.nsg13_hv_pmos[vdss])
   let at_cold = margin[0]
   let at25 = margin[10]
   let at_hot = margin[30]
   echo "  xgain.xm2a $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
-  let margin = abs(@n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2b.nsg13_hv_pmos[vdss])
+  let margin = abs(@n.xcore.xloops.xgain.xm2b1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2b1.nsg13_hv_pmos[vdss])
   let at_cold = margin[0]
   let at25 = margin[10]
   let at_hot = margin[30]
   echo "  xgain.xm2b $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
-  let margin = abs(@n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2c.nsg13_hv_pmos[vdss])
+  let margin = abs(@n.xcore.xloops.xgain.xm2c1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2c1.nsg13_hv_pmos[vdss])
   let at_cold = margin[0]
   let at25 = margin[10]
   let at_hot = margin[30]
   echo "  xgain.xm2c $&at_cold $&at25 $&at_hot"
   let sat_margin_min_v = min(sat_margin_min_v, vecmin(margin))
-  let margin = abs(@n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2d.nsg13_hv_pmos[vdss])
+  let margin = abs(@n.xcore.xloops.xgain.xm2d1.nsg13_hv_pmos[vds]) - abs(@n.xcore.xloops.xgain.xm2d1.nsg13_hv_pmos[vdss])
   let at_cold = margin[0]
   let at25 = margin[10]
   let at_hot = margin[30]

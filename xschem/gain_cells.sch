@@ -36,244 +36,274 @@ C {devices/lab_pin.sym} 860 110 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l22 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 820 140 0 0 {name=l23 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 860 140 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 140 0 0 {name=M1A l=12u w=2.91u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 140 0 0 {name=M1A1 l=12u w=1.455u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 110 0 1 {name=l25 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1140 170 0 1 {name=l26 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1100 140 0 0 {name=l27 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 1140 140 0 1 {name=l28 sig_type=std_logic lab=s1}
-T {M1 over A1 = 3.3, at G = 2} 1100 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 140 0 0 {name=M1B l=12u w=4.55u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M1 over A1 = 3.3, at G = 2; each pair as two halves, drawn ABBA} 1100 185 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 140 0 0 {name=M1A2 l=12u w=1.455u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 110 0 1 {name=l29 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l30 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 1380 140 0 0 {name=l31 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l30 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1380 140 0 0 {name=l31 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 1420 140 0 1 {name=l32 sig_type=std_logic lab=s1}
-T {sets g1 = 2.73 with M1A; 0.04u wider gives about 0.05 more} 1380 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 140 0 0 {name=MP1C1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 110 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1700 170 0 1 {name=l34 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 1660 140 0 0 {name=l35 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1700 140 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {the sinks get their own diode: 400 um2 of gate on nb put a zero in the ptat loop} 1660 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 140 0 0 {name=MP1C2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 110 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 170 0 1 {name=l38 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 1940 140 0 0 {name=l39 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1980 140 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {2 Ib through two units halves the relative noise of a single one} 1940 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 140 0 0 {name=MN1C1 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2260 110 0 1 {name=l41 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 2260 170 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2220 140 0 0 {name=l43 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 2260 140 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 140 0 0 {name=MN1C2 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2540 110 0 1 {name=l45 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 2540 170 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2500 140 0 0 {name=l47 sig_type=std_logic lab=nc}
-C {devices/lab_pin.sym} 2540 140 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 140 0 0 {name=MN1S1 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 110 0 1 {name=l49 sig_type=std_logic lab=x1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 140 0 0 {name=M1B1 l=12u w=2.31u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 110 0 1 {name=l33 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 1700 170 0 1 {name=l34 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 1660 140 0 0 {name=l35 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 1700 140 0 1 {name=l36 sig_type=std_logic lab=s1}
+T {sets g1 = 2.73 with M1A; 0.04u wider gives about 0.05 more} 1660 185 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 140 0 0 {name=M1B2 l=12u w=2.31u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 110 0 1 {name=l37 sig_type=std_logic lab=s1}
+C {devices/lab_pin.sym} 1980 170 0 1 {name=l38 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 1940 140 0 0 {name=l39 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 1980 140 0 1 {name=l40 sig_type=std_logic lab=s1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 140 0 0 {name=MP1C1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2260 110 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2260 170 0 1 {name=l42 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 2220 140 0 0 {name=l43 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2260 140 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {the sinks get their own diode: 400 um2 of gate on nb put a zero in the ptat loop} 2220 185 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 140 0 0 {name=MP1C2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 110 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2540 170 0 1 {name=l46 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 2500 140 0 0 {name=l47 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2540 140 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {2 Ib through two units halves the relative noise of a single one} 2500 185 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 140 0 0 {name=MN1C1 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 110 0 1 {name=l49 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2820 170 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2780 140 0 0 {name=l51 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 2820 140 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {w/l 0.1 for 0.4 V of overdrive: 1% of sink error moves vbg by 18 mV, so their noise counts} 2780 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3080 140 0 0 {name=MN1S2 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3100 110 0 1 {name=l53 sig_type=std_logic lab=x1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3080 140 0 0 {name=MN1C2 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3100 110 0 1 {name=l53 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 3100 170 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3060 140 0 0 {name=l55 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 3100 140 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3360 140 0 0 {name=MN1D l=20u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3380 110 0 1 {name=l57 sig_type=std_logic lab=y1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 140 0 0 {name=MN1S1 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3380 110 0 1 {name=l57 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 3380 170 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3340 140 0 0 {name=l59 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 3340 140 0 0 {name=l59 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 3380 140 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C} 3340 185 0 0 0.15 0.15 {}
+T {w/l 0.1 for 0.4 V of overdrive: 1% of sink error moves vbg by 18 mV, so their noise counts} 3340 185 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 140 0 0 {name=MN1S2 l=50u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3660 110 0 1 {name=l61 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 3660 170 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3620 140 0 0 {name=l63 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 3660 140 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3920 140 0 0 {name=MN1D l=20u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3940 110 0 1 {name=l65 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 3940 170 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3900 140 0 0 {name=l67 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 3940 140 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C} 3900 185 0 0 0.15 0.15 {}
 T {cell 1 amplifier} 0 290 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP1A1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l62 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} -20 380 0 0 {name=l63 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 380 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l70 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} -20 380 0 0 {name=l71 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 380 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {four pb units: the amplifier slews its load faster than the pair slews x1, else a kick leaves a limit cycle} -20 425 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 380 0 0 {name=MP1A2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 350 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 410 0 1 {name=l66 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 260 380 0 0 {name=l67 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 300 380 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 350 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 410 0 1 {name=l74 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 260 380 0 0 {name=l75 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 300 380 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 380 0 0 {name=MP1A3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 350 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 410 0 1 {name=l70 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 540 380 0 0 {name=l71 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 580 380 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 350 0 1 {name=l77 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 410 0 1 {name=l78 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 540 380 0 0 {name=l79 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 580 380 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 380 0 0 {name=MP1A4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 350 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 410 0 1 {name=l74 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 820 380 0 0 {name=l75 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 860 380 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 350 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 410 0 1 {name=l82 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 820 380 0 0 {name=l83 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 860 380 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 380 0 0 {name=MP1X l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 350 0 1 {name=l77 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1140 410 0 1 {name=l78 sig_type=std_logic lab=v1a}
-C {devices/lab_pin.sym} 1100 380 0 0 {name=l79 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1140 380 0 1 {name=l80 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1140 350 0 1 {name=l85 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1140 410 0 1 {name=l86 sig_type=std_logic lab=v1a}
+C {devices/lab_pin.sym} 1100 380 0 0 {name=l87 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1140 380 0 1 {name=l88 sig_type=std_logic lab=t1}
 T {x1 drives the inverting side} 1100 425 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 380 0 0 {name=MP1Y l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 350 0 1 {name=l81 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1420 410 0 1 {name=l82 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1380 380 0 0 {name=l83 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 1420 380 0 1 {name=l84 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1420 350 0 1 {name=l89 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1420 410 0 1 {name=l90 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 1380 380 0 0 {name=l91 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 1420 380 0 1 {name=l92 sig_type=std_logic lab=t1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 380 0 0 {name=MN1O l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 350 0 1 {name=l85 sig_type=std_logic lab=v1a}
-C {devices/lab_pin.sym} 1700 410 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 380 0 0 {name=l87 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1700 380 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 350 0 1 {name=l93 sig_type=std_logic lab=v1a}
+C {devices/lab_pin.sym} 1700 410 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 380 0 0 {name=l95 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 1700 380 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1960 380 0 0 {name=MN1M l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 350 0 1 {name=l89 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1980 410 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 380 0 0 {name=l91 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1980 380 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 350 0 1 {name=l97 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 1980 410 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 380 0 0 {name=l99 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 1980 380 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2240 380 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 350 0 0 {name=l93 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 2240 410 0 0 {name=l94 sig_type=std_logic lab=v1a}
+C {devices/lab_pin.sym} 2240 350 0 0 {name=l101 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 2240 410 0 0 {name=l102 sig_type=std_logic lab=v1a}
 T {600 fF across the amplifier splits the poles} 2220 425 0 0 0.15 0.15 {}
 T {cell 2 input pair} 0 530 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 620 0 0 {name=MP2I1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 590 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 650 0 1 {name=l96 sig_type=std_logic lab=s2i}
-C {devices/lab_pin.sym} -20 620 0 0 {name=l97 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 620 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l104 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} -20 620 0 0 {name=l105 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 620 0 0 {name=MP2I2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 590 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 650 0 1 {name=l100 sig_type=std_logic lab=s2i}
-C {devices/lab_pin.sym} 260 620 0 0 {name=l101 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 300 620 0 1 {name=l102 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 620 0 0 {name=M2A l=12u w=6.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 590 0 1 {name=l103 sig_type=std_logic lab=s2i}
-C {devices/lab_pin.sym} 580 650 0 1 {name=l104 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 540 620 0 0 {name=l105 sig_type=std_logic lab=vd2}
-C {devices/lab_pin.sym} 580 620 0 1 {name=l106 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 300 590 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 650 0 1 {name=l108 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 260 620 0 0 {name=l109 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 300 620 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 620 0 0 {name=M2A1 l=12u w=3.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 590 0 1 {name=l111 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 580 650 0 1 {name=l112 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 540 620 0 0 {name=l113 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 580 620 0 1 {name=l114 sig_type=std_logic lab=s2i}
 T {0.3 V overdrive at 27 C} 540 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 620 0 0 {name=M2B l=12u w=16.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 590 0 1 {name=l107 sig_type=std_logic lab=s2i}
-C {devices/lab_pin.sym} 860 650 0 1 {name=l108 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 820 620 0 0 {name=l109 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 860 620 0 1 {name=l110 sig_type=std_logic lab=s2i}
-T {wide enough to split the tail evenly, 0.16 V at -25 C} 820 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 620 0 0 {name=MN2A l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 590 0 1 {name=l111 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 1140 650 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1100 620 0 0 {name=l113 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 1140 620 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {w/l 0.25 lowers the mirror gm, da stays below 0.9 V at 125 C} 1100 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 620 0 0 {name=MN2B l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 590 0 1 {name=l115 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1420 650 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 620 0 0 {name=l117 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1420 620 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 620 0 0 {name=M2A2 l=12u w=3.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 590 0 1 {name=l115 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 860 650 0 1 {name=l116 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 820 620 0 0 {name=l117 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 860 620 0 1 {name=l118 sig_type=std_logic lab=s2i}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 620 0 0 {name=M2B1 l=12u w=8.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 590 0 1 {name=l119 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 1140 650 0 1 {name=l120 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 1100 620 0 0 {name=l121 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 1140 620 0 1 {name=l122 sig_type=std_logic lab=s2i}
+T {wide enough to split the tail evenly, 0.16 V at -25 C} 1100 665 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 620 0 0 {name=M2B2 l=12u w=8.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=l123 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=l124 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 1380 620 0 0 {name=l125 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 1420 620 0 1 {name=l126 sig_type=std_logic lab=s2i}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 620 0 0 {name=MN2A l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 590 0 1 {name=l127 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 1700 650 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 620 0 0 {name=l129 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 1700 620 0 1 {name=l130 sig_type=std_logic lab=vss}
+T {w/l 0.25 lowers the mirror gm, da stays below 0.9 V at 125 C} 1660 665 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 620 0 0 {name=MN2B l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 590 0 1 {name=l131 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 1980 650 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 620 0 0 {name=l133 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 1980 620 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {cell 2 output pair} 0 770 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 860 0 0 {name=MP2O1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 890 0 1 {name=l120 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} -20 860 0 0 {name=l121 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 860 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 890 0 1 {name=l136 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} -20 860 0 0 {name=l137 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 860 0 1 {name=l138 sig_type=std_logic lab=vdd}
 T {four pb units feed 4 Ib} -20 905 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 860 0 0 {name=MP2O2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 830 0 1 {name=l123 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 890 0 1 {name=l124 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 260 860 0 0 {name=l125 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 300 860 0 1 {name=l126 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 830 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 890 0 1 {name=l140 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 260 860 0 0 {name=l141 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 300 860 0 1 {name=l142 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 860 0 0 {name=MP2O3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 830 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 890 0 1 {name=l128 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 540 860 0 0 {name=l129 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 580 860 0 1 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 830 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 890 0 1 {name=l144 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 540 860 0 0 {name=l145 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 580 860 0 1 {name=l146 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 860 0 0 {name=MP2O4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 830 0 1 {name=l131 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 890 0 1 {name=l132 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 820 860 0 0 {name=l133 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 860 860 0 1 {name=l134 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 860 0 0 {name=M2C l=12u w=1.82u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 830 0 1 {name=l135 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 1140 890 0 1 {name=l136 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1100 860 0 0 {name=l137 sig_type=std_logic lab=vd2}
-C {devices/lab_pin.sym} 1140 860 0 1 {name=l138 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 860 830 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 890 0 1 {name=l148 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 820 860 0 0 {name=l149 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 860 860 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 860 0 0 {name=M2C1 l=12u w=0.91u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 830 0 1 {name=l151 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 1140 890 0 1 {name=l152 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1100 860 0 0 {name=l153 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 1140 860 0 1 {name=l154 sig_type=std_logic lab=s2o}
 T {gain knob: M2C and M2D 2% narrower give 1% more total gain} 1100 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 860 0 0 {name=M2D l=12u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 830 0 1 {name=l139 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 1420 890 0 1 {name=l140 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 1380 860 0 0 {name=l141 sig_type=std_logic lab=vbg}
-C {devices/lab_pin.sym} 1420 860 0 1 {name=l142 sig_type=std_logic lab=s2o}
-T {sets g2 = 2.78, which puts vbg near 1.01 V at tt} 1380 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 860 0 0 {name=MN2S1 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 830 0 1 {name=l143 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1700 890 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 860 0 0 {name=l145 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 1700 860 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {two copies of MN2A set G = 2} 1660 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 860 0 0 {name=MN2S2 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 830 0 1 {name=l147 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1980 890 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 860 0 0 {name=l149 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 1980 860 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 860 0 0 {name=MN2D1 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2260 830 0 1 {name=l151 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 2260 890 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2220 860 0 0 {name=l153 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 2260 860 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 860 0 0 {name=MN2D2 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2540 830 0 1 {name=l155 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 2540 890 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2500 860 0 0 {name=l157 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 2540 860 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 860 0 0 {name=M2C2 l=12u w=0.91u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l155 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 1420 890 0 1 {name=l156 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1380 860 0 0 {name=l157 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 1420 860 0 1 {name=l158 sig_type=std_logic lab=s2o}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 860 0 0 {name=M2D1 l=12u w=2.95u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l159 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 1700 890 0 1 {name=l160 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 1660 860 0 0 {name=l161 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 1700 860 0 1 {name=l162 sig_type=std_logic lab=s2o}
+T {sets g2 = 2.78, which puts vbg near 1.01 V at tt} 1660 905 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 860 0 0 {name=M2D2 l=12u w=2.95u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 830 0 1 {name=l163 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 1980 890 0 1 {name=l164 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 1940 860 0 0 {name=l165 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 1980 860 0 1 {name=l166 sig_type=std_logic lab=s2o}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 860 0 0 {name=MN2S1 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2260 830 0 1 {name=l167 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2260 890 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 860 0 0 {name=l169 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 2260 860 0 1 {name=l170 sig_type=std_logic lab=vss}
+T {two copies of MN2A set G = 2} 2220 905 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 860 0 0 {name=MN2S2 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 830 0 1 {name=l171 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2540 890 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2500 860 0 0 {name=l173 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 2540 860 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 860 0 0 {name=MN2D1 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 830 0 1 {name=l175 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 2820 890 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2780 860 0 0 {name=l177 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 2820 860 0 1 {name=l178 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3080 860 0 0 {name=MN2D2 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3100 830 0 1 {name=l179 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 3100 890 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 860 0 0 {name=l181 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 3100 860 0 1 {name=l182 sig_type=std_logic lab=vss}
 T {cell 2 amplifier} 0 1010 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MP2A1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l160 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l161 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l162 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l183 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l184 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l185 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l186 sig_type=std_logic lab=vdd}
 T {four pb units: the amplifier slews its load faster than the pair slews x2, else a kick leaves a limit cycle} -20 1145 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 1100 0 0 {name=MP2A2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 1070 0 1 {name=l163 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 1130 0 1 {name=l164 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 260 1100 0 0 {name=l165 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 300 1100 0 1 {name=l166 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 1070 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 1130 0 1 {name=l188 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 260 1100 0 0 {name=l189 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 300 1100 0 1 {name=l190 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 1100 0 0 {name=MP2A3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 1070 0 1 {name=l167 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 1130 0 1 {name=l168 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 540 1100 0 0 {name=l169 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 580 1100 0 1 {name=l170 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1070 0 1 {name=l191 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1130 0 1 {name=l192 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 540 1100 0 0 {name=l193 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 580 1100 0 1 {name=l194 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 1100 0 0 {name=MP2A4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 1070 0 1 {name=l171 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 1130 0 1 {name=l172 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 820 1100 0 0 {name=l173 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 860 1100 0 1 {name=l174 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 1070 0 1 {name=l195 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 1130 0 1 {name=l196 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l197 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 860 1100 0 1 {name=l198 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 1100 0 0 {name=MP2X l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 1070 0 1 {name=l175 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 1140 1130 0 1 {name=l176 sig_type=std_logic lab=vbga}
-C {devices/lab_pin.sym} 1100 1100 0 0 {name=l177 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1140 1100 0 1 {name=l178 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1140 1070 0 1 {name=l199 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1140 1130 0 1 {name=l200 sig_type=std_logic lab=vbga}
+C {devices/lab_pin.sym} 1100 1100 0 0 {name=l201 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1140 1100 0 1 {name=l202 sig_type=std_logic lab=t2}
 T {x2 drives the inverting side} 1100 1145 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1100 0 0 {name=MP2Y l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1070 0 1 {name=l179 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 1420 1130 0 1 {name=l180 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1380 1100 0 0 {name=l181 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 1420 1100 0 1 {name=l182 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1420 1070 0 1 {name=l203 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1420 1130 0 1 {name=l204 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 1380 1100 0 0 {name=l205 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 1420 1100 0 1 {name=l206 sig_type=std_logic lab=t2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1100 0 0 {name=MN2O l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1070 0 1 {name=l183 sig_type=std_logic lab=vbga}
-C {devices/lab_pin.sym} 1700 1130 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 1100 0 0 {name=l185 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1700 1100 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 1070 0 1 {name=l207 sig_type=std_logic lab=vbga}
+C {devices/lab_pin.sym} 1700 1130 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 1100 0 0 {name=l209 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 1700 1100 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1960 1100 0 0 {name=MN2M l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 1070 0 1 {name=l187 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1980 1130 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 1100 0 0 {name=l189 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1980 1100 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 1070 0 1 {name=l211 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 1980 1130 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 1100 0 0 {name=l213 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 1980 1100 0 1 {name=l214 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2240 1100 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 1070 0 0 {name=l191 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2240 1130 0 0 {name=l192 sig_type=std_logic lab=vbga}
+C {devices/lab_pin.sym} 2240 1070 0 0 {name=l215 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2240 1130 0 0 {name=l216 sig_type=std_logic lab=vbga}
 T {600 fF, the filter on vbga adds its own zero} 2220 1145 0 0 0.15 0.15 {}
 T {wire loads} 0 1250 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 1340 0 0 {name=cw_v1 m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 0 1310 0 0 {name=l193 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l194 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 1310 0 0 {name=l217 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l218 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 280 1340 0 0 {name=cw_vd2 m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 280 1310 0 0 {name=l195 sig_type=std_logic lab=vd2}
-C {devices/lab_pin.sym} 280 1370 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1310 0 0 {name=l219 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 280 1370 0 0 {name=l220 sig_type=std_logic lab=vss}
