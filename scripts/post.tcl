@@ -42,12 +42,15 @@ proc main {} {
     figure bit_error_mv [expr {[measure::worst_error $times $vref $edges 100e-9 $before] * 1e3}]
 }
 
-# supply ramp: arrival within 1%, and the error while good is high
+# supply ramp: arrival within 1%, the error while good is high, and the first rise of good,
+# which is also the release of the filter bypass
 proc startup {} {
     lassign [measure::read_columns [file join [folder] startup.txt]] times vref - good
     figure t_start_us [expr {[measure::arrival_time $times $vref 0.01] * 1e6}]
     set threshold [expr {[tcl::mathfunc::max {*}$good] / 2.0}]
     figure good_error_pct [expr {[measure::error_while_high $times $vref $good $threshold] * 100}]
+    set rises [measure::rising_edges $times $good $threshold]
+    figure release_us [expr {[lindex $rises 0] * 1e6}]
 }
 
 # fast raised, then lowered, then a kick in low-power mode; each window ends at the next event

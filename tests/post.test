@@ -140,3 +140,40 @@ test post-unknown {an unknown figure kind is refused} -body {
 } -returnCodes error -match glob -result {*usage*}
 
 cleanupTests
+
+# a wrdata file of vref rising to 1.07 V with a 2 us time constant from 10 us, and good from rise_us
+proc startup_record {path rise_us} {
+    set handle [open $path w]
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {40e-6 * $index / 4000.0}]
+        set vref [expr {$time < 10e-6 ? 0.0 : 1.07 * (1.0 - exp(-($time - 10e-6) / 2e-6))}]
+        set good [expr {$time >= $rise_us * 1e-6 ? 1.2 : 0.0}]
+        puts $handle [format "%.9e %.9e %.9e %.9e" $time $vref $time $good]
+    }
+    close $handle
+}
+
+test post-startup-known {arrival at 10 + 2 ln 100 us, good from 25 us} -setup {
+    set folder [makeDirectory startup_known]
+    startup_record [file join $folder startup.txt] 25.0
+} -body {
+    set text [run_post startup $folder]
+    list [expr {abs([value_of $text t_start_us] - 19.21) < 0.02}] \
+        [expr {abs([value_of $text release_us] - 25.0) < 0.02}] \
+        [expr {abs([value_of $text good_error_pct] - 0.055) < 0.002}]
+} -result {1 1 1}
+
+test post-startup-early {good that rises before the arrival reads a larger error} -setup {
+    set folder [makeDirectory startup_early]
+    startup_record [file join $folder startup.txt] 15.0
+} -body {
+    set text [run_post startup $folder]
+    list [expr {abs([value_of $text release_us] - 15.0) < 0.02}] [expr {[value_of $text good_error_pct] > 5}]
+} -result {1 1}
+
+test post-startup-never {a record where good never rises is refused} -setup {
+    set folder [makeDirectory startup_never]
+    startup_record [file join $folder startup.txt] 100.0
+} -body {
+    run_post startup $folder
+} -returnCodes error -match glob -result {*never rose*}

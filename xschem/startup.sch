@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {four long pmos in series set the 0.27 uA reference, flat over the corners} 0 -160 0 0 0.2 0.2 {}
-T {injection holds Ib near the reference until the leg takes over} 400 -160 0 0 0.2 0.2 {}
+T {injection holds Ib near twice the reference until the leg takes over} 400 -160 0 0 0.2 0.2 {}
+T {MKP is half a pb unit: a release near 0.55 uA leaves the loop a smaller step to its running value} 400 -100 0 0 0.2 0.2 {}
 T {current into nb pulls d2 low, so the amplifier raises the leg meanwhile} 400 -130 0 0 0.2 0.2 {}
 T {weak nmos: stopped falls only once running is within 0.8 V of vdd} 1000 -160 0 0 0.2 0.2 {}
 T {two diodes: hold rises below about 2.4 V at tt, 2.6 V at slow_cold} 0 680 0 0 0.2 0.2 {}
@@ -43,7 +44,7 @@ C {devices/lab_pin.sym} 220 570 0 1 {name=l17 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l18 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MKP l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MKP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l23 sig_type=std_logic lab=running}
