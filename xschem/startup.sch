@@ -12,6 +12,9 @@ T {weak nmos: stopped falls only once running is within 0.8 V of vdd} 1000 -160 
 T {two diodes: hold rises below about 2.4 V at tt, 2.6 V at slow_cold} 0 680 0 0 0.2 0.2 {}
 T {about Ib/8 into 0.87 pF gives about 7 us of delay at tt, past the overshoot of the filter and the low-power buffer} 1000 680 0 0 0.2 0.2 {}
 T {long first inverter limits the crowbar current on the slow ramp} 1400 680 0 0 0.2 0.2 {}
+T {headroom replica: a pb unit widened by 33/32 into a follower on vbg, against one Ib from nb; MHK at 32 um2 keeps the gate load on nb small} 2200 -160 0 0 0.2 0.2 {}
+T {MHF at 1.6u/12u sits about 0.2 V above cell 2's output pair source, so head_ok rises once the unit carries 32/33 of its current} 2200 -130 0 0 0.2 0.2 {}
+T {head_low holds the delay at zero, and pulls good down when the headroom is lost} 1000 900 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=pb}
@@ -162,3 +165,33 @@ C {devices/lab_pin.sym} 2020 170 0 1 {name=l111 sig_type=std_logic lab=good_hv}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l112 sig_type=std_logic lab=byp}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=MHS l=4u w=2.0625u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=lMHSs sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=lMHSg sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=lMHSd sig_type=std_logic lab=head_src}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=lMHSb sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 200 0 0 {name=MHF l=12u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 170 0 1 {name=lMHFs sig_type=std_logic lab=head_src}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=lMHFg sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 2220 230 0 1 {name=lMHFd sig_type=std_logic lab=head_ok}
+C {devices/lab_pin.sym} 2220 200 0 1 {name=lMHFb sig_type=std_logic lab=head_src}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 400 0 0 {name=MHK l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 370 0 1 {name=lMHKd sig_type=std_logic lab=head_ok}
+C {devices/lab_pin.sym} 2180 400 0 0 {name=lMHKg sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 2220 430 0 1 {name=lMHKs sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 400 0 1 {name=lMHKb sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MHIP l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=lMHIPs sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=lMHIPg sig_type=std_logic lab=head_ok}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=lMHIPd sig_type=std_logic lab=head_low}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=lMHIPb sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 200 0 0 {name=MHIN l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=lMHINd sig_type=std_logic lab=head_low}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=lMHINg sig_type=std_logic lab=head_ok}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=lMHINs sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 200 0 1 {name=lMHINb sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MDR3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=lMDR3d sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=lMDR3g sig_type=std_logic lab=head_low}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=lMDR3s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=lMDR3b sig_type=std_logic lab=vss}
