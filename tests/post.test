@@ -139,7 +139,6 @@ test post-unknown {an unknown figure kind is refused} -body {
     run_post noise [temporaryDirectory]
 } -returnCodes error -match glob -result {*usage*}
 
-cleanupTests
 
 # a wrdata file of vref rising to 1.07 V with a 2 us time constant from 10 us, and good from rise_us
 proc startup_record {path rise_us} {
@@ -177,3 +176,5 @@ test post-startup-never {a record where good never rises is refused} -setup {
 } -body {
     run_post startup $folder
 } -returnCodes error -match glob -result {*never rose*}
+
+cleanupTests
