@@ -7,9 +7,9 @@ set y [place::row gain_cells $y {mn2a mn2b mn2o mn2m}]
 set y [place::row gain_cells $y {mn2s1 mn2d1 mn2d2 mn2s2}]
 
 # each pair in halves, ABBA, with a dummy at each end
-set y [place::row gain_cells $y {dummy:sg13_hv_pmos:1.5:12:vdd m1a1 m1b1 m1b2 m1a2 dummy:sg13_hv_pmos:1.5:12:vdd
-    dummy:sg13_hv_pmos:3.1:12:vdd m2a1 m2b1 m2b2 m2a2 dummy:sg13_hv_pmos:3.1:12:vdd}]
-set y [place::row gain_cells $y {dummy:sg13_hv_pmos:0.9:12:vdd m2c1 m2d1 m2d2 m2c2 dummy:sg13_hv_pmos:0.9:12:vdd
+set y [place::row gain_cells $y {dummy:sg13_hv_pmos:2.91:24:vdd m1a1 m1b1 m1b2 m1a2 dummy:sg13_hv_pmos:2.91:24:vdd
+    dummy:sg13_hv_pmos:6.2:24:vdd m2a1 m2b1 m2b2 m2a2 dummy:sg13_hv_pmos:6.2:24:vdd}]
+set y [place::row gain_cells $y {dummy:sg13_hv_pmos:1.82:24:vdd m2c1 m2d1 m2d2 m2c2 dummy:sg13_hv_pmos:1.82:24:vdd
     mp1x mp1y mp2x mp2y}]
 
 # pb units, the tail of cell 1 interleaved with its nc feed

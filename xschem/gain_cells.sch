@@ -36,24 +36,24 @@ C {devices/lab_pin.sym} 860 110 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l22 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 820 140 0 0 {name=l23 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 860 140 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 140 0 0 {name=M1A1 l=12u w=1.455u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 140 0 0 {name=M1A1 l=24u w=2.91u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 110 0 1 {name=l25 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1140 170 0 1 {name=l26 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1100 140 0 0 {name=l27 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 1140 140 0 1 {name=l28 sig_type=std_logic lab=s1}
-T {M1 over A1 = 3.3, at G = 2; each pair as two halves, drawn ABBA} 1100 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 140 0 0 {name=M1A2 l=12u w=1.455u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M1 over A1 = 3.3, at G = 2; each pair as two halves at twice the length, drawn ABBA, since narrower halves shifted the gains and their drift} 1100 185 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 140 0 0 {name=M1A2 l=24u w=2.91u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 110 0 1 {name=l29 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l30 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1380 140 0 0 {name=l31 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 1420 140 0 1 {name=l32 sig_type=std_logic lab=s1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 140 0 0 {name=M1B1 l=12u w=2.31u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 140 0 0 {name=M1B1 l=24u w=4.55u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 110 0 1 {name=l33 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l34 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 1660 140 0 0 {name=l35 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 1700 140 0 1 {name=l36 sig_type=std_logic lab=s1}
 T {sets g1 = 2.73 with M1A; 0.04u wider gives about 0.05 more} 1660 185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 140 0 0 {name=M1B2 l=12u w=2.31u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 140 0 0 {name=M1B2 l=24u w=4.55u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 110 0 1 {name=l37 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1980 170 0 1 {name=l38 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 1940 140 0 0 {name=l39 sig_type=std_logic lab=v1}
@@ -140,10 +140,10 @@ C {devices/lab_pin.sym} 1980 350 0 1 {name=l97 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 1980 410 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 380 0 0 {name=l99 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 1980 380 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2240 380 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2240 380 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 350 0 0 {name=l101 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 2240 410 0 0 {name=l102 sig_type=std_logic lab=v1a}
-T {600 fF across the amplifier splits the poles} 2220 425 0 0 0.15 0.15 {}
+T {1 pF across the amplifier splits the poles; the halves at twice the length load v1 four times more} 2220 425 0 0 0.15 0.15 {}
 T {cell 2 input pair} 0 530 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 620 0 0 {name=MP2I1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l103 sig_type=std_logic lab=vdd}
@@ -155,24 +155,24 @@ C {devices/lab_pin.sym} 300 590 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 650 0 1 {name=l108 sig_type=std_logic lab=s2i}
 C {devices/lab_pin.sym} 260 620 0 0 {name=l109 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 300 620 0 1 {name=l110 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 620 0 0 {name=M2A1 l=12u w=3.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 620 0 0 {name=M2A1 l=24u w=6.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 590 0 1 {name=l111 sig_type=std_logic lab=s2i}
 C {devices/lab_pin.sym} 580 650 0 1 {name=l112 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 540 620 0 0 {name=l113 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 580 620 0 1 {name=l114 sig_type=std_logic lab=s2i}
 T {0.3 V overdrive at 27 C} 540 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 620 0 0 {name=M2A2 l=12u w=3.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 620 0 0 {name=M2A2 l=24u w=6.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 590 0 1 {name=l115 sig_type=std_logic lab=s2i}
 C {devices/lab_pin.sym} 860 650 0 1 {name=l116 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 820 620 0 0 {name=l117 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 860 620 0 1 {name=l118 sig_type=std_logic lab=s2i}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 620 0 0 {name=M2B1 l=12u w=8.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 620 0 0 {name=M2B1 l=24u w=16.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 590 0 1 {name=l119 sig_type=std_logic lab=s2i}
 C {devices/lab_pin.sym} 1140 650 0 1 {name=l120 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1100 620 0 0 {name=l121 sig_type=std_logic lab=v1}
 C {devices/lab_pin.sym} 1140 620 0 1 {name=l122 sig_type=std_logic lab=s2i}
 T {wide enough to split the tail evenly, 0.16 V at -25 C} 1100 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 620 0 0 {name=M2B2 l=12u w=8.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 620 0 0 {name=M2B2 l=24u w=16.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 590 0 1 {name=l123 sig_type=std_logic lab=s2i}
 C {devices/lab_pin.sym} 1420 650 0 1 {name=l124 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1380 620 0 0 {name=l125 sig_type=std_logic lab=v1}
@@ -210,24 +210,24 @@ C {devices/lab_pin.sym} 860 830 0 1 {name=l147 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 890 0 1 {name=l148 sig_type=std_logic lab=s2o}
 C {devices/lab_pin.sym} 820 860 0 0 {name=l149 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 860 860 0 1 {name=l150 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 860 0 0 {name=M2C1 l=12u w=0.91u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 860 0 0 {name=M2C1 l=24u w=1.82u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 830 0 1 {name=l151 sig_type=std_logic lab=s2o}
 C {devices/lab_pin.sym} 1140 890 0 1 {name=l152 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1100 860 0 0 {name=l153 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 1140 860 0 1 {name=l154 sig_type=std_logic lab=s2o}
 T {gain knob: M2C and M2D 2% narrower give 1% more total gain} 1100 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 860 0 0 {name=M2C2 l=12u w=0.91u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 860 0 0 {name=M2C2 l=24u w=1.82u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l155 sig_type=std_logic lab=s2o}
 C {devices/lab_pin.sym} 1420 890 0 1 {name=l156 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1380 860 0 0 {name=l157 sig_type=std_logic lab=vd2}
 C {devices/lab_pin.sym} 1420 860 0 1 {name=l158 sig_type=std_logic lab=s2o}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 860 0 0 {name=M2D1 l=12u w=2.95u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 860 0 0 {name=M2D1 l=24u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 830 0 1 {name=l159 sig_type=std_logic lab=s2o}
 C {devices/lab_pin.sym} 1700 890 0 1 {name=l160 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 1660 860 0 0 {name=l161 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 1700 860 0 1 {name=l162 sig_type=std_logic lab=s2o}
 T {sets g2 = 2.78, which puts vbg near 1.01 V at tt} 1660 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 860 0 0 {name=M2D2 l=12u w=2.95u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 860 0 0 {name=M2D2 l=24u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 830 0 1 {name=l163 sig_type=std_logic lab=s2o}
 C {devices/lab_pin.sym} 1980 890 0 1 {name=l164 sig_type=std_logic lab=y2}
 C {devices/lab_pin.sym} 1940 860 0 0 {name=l165 sig_type=std_logic lab=vbg}

@@ -9,10 +9,10 @@ pmos MP1T1 s1 pb vdd vdd 4u 8u 1 "four units of pb at four times the area: 1% of
 pmos MP1T2 s1 pb vdd vdd 4u 8u 1
 pmos MP1T3 s1 pb vdd vdd 4u 8u 1
 pmos MP1T4 s1 pb vdd vdd 4u 8u 1
-pmos M1A1 x1 vd2 s1 s1 1.455u 12u 1 "M1 over A1 = 3.3, at G = 2; each pair as two halves, drawn ABBA"
-pmos M1A2 x1 vd2 s1 s1 1.455u 12u 1
-pmos M1B1 y1 v1 s1 s1 2.31u 12u 1 "sets g1 = 2.73 with M1A; 0.04u wider gives about 0.05 more"
-pmos M1B2 y1 v1 s1 s1 2.31u 12u 1
+pmos M1A1 x1 vd2 s1 s1 2.91u 24u 1 "M1 over A1 = 3.3, at G = 2; each pair as two halves at twice the length, drawn ABBA, since narrower halves shifted the gains and their drift"
+pmos M1A2 x1 vd2 s1 s1 2.91u 24u 1
+pmos M1B1 y1 v1 s1 s1 4.55u 24u 1 "sets g1 = 2.73 with M1A; 0.04u wider gives about 0.05 more"
+pmos M1B2 y1 v1 s1 s1 4.55u 24u 1
 pmos MP1C1 nc pb vdd vdd 4u 8u 1 "the sinks get their own diode: 400 um2 of gate on nb put a zero in the ptat loop"
 pmos MP1C2 nc pb vdd vdd 4u 8u 1 "2 Ib through two units halves the relative noise of a single one"
 nmos MN1C1 nc nc vss vss 5u 50u 1
@@ -30,15 +30,15 @@ pmos MP1X v1a x1 t1 t1 4u 4u 1 "x1 drives the inverting side"
 pmos MP1Y m1 y1 t1 t1 4u 4u 1
 nmos MN1O v1a m1 vss vss 4u 8u 1
 nmos MN1M m1 m1 vss vss 4u 8u 1
-mim C1 x1 v1a 20e-6 20e-6 "600 fF across the amplifier splits the poles"
+mim C1 x1 v1a 26e-6 26e-6 "1 pF across the amplifier splits the poles; the halves at twice the length load v1 four times more"
 
 group "cell 2 input pair"
 pmos MP2I1 s2i pb vdd vdd 2u 4u 1
 pmos MP2I2 s2i pb vdd vdd 2u 4u 1
-pmos M2A1 da vd2 s2i s2i 3.1u 12u 1 "0.3 V overdrive at 27 C"
-pmos M2A2 da vd2 s2i s2i 3.1u 12u 1
-pmos M2B1 db v1 s2i s2i 8.0u 12u 1 "wide enough to split the tail evenly, 0.16 V at -25 C"
-pmos M2B2 db v1 s2i s2i 8.0u 12u 1
+pmos M2A1 da vd2 s2i s2i 6.2u 24u 1 "0.3 V overdrive at 27 C"
+pmos M2A2 da vd2 s2i s2i 6.2u 24u 1
+pmos M2B1 db v1 s2i s2i 16.0u 24u 1 "wide enough to split the tail evenly, 0.16 V at -25 C"
+pmos M2B2 db v1 s2i s2i 16.0u 24u 1
 nmos MN2A da da vss vss 14u 56u 1 "w/l 0.25 lowers the mirror gm, da stays below 0.9 V at 125 C"
 nmos MN2B db db vss vss 14u 56u 1
 
@@ -47,10 +47,10 @@ pmos MP2O1 s2o pb vdd vdd 2u 4u 1 "four pb units feed 4 Ib"
 pmos MP2O2 s2o pb vdd vdd 2u 4u 1
 pmos MP2O3 s2o pb vdd vdd 2u 4u 1
 pmos MP2O4 s2o pb vdd vdd 2u 4u 1
-pmos M2C1 x2 vd2 s2o s2o 0.91u 12u 1 "gain knob: M2C and M2D 2% narrower give 1% more total gain"
-pmos M2C2 x2 vd2 s2o s2o 0.91u 12u 1
-pmos M2D1 y2 vbg s2o s2o 2.95u 12u 1 "sets g2 = 2.78, which puts vbg near 1.01 V at tt"
-pmos M2D2 y2 vbg s2o s2o 2.95u 12u 1
+pmos M2C1 x2 vd2 s2o s2o 1.82u 24u 1 "gain knob: M2C and M2D 2% narrower give 1% more total gain"
+pmos M2C2 x2 vd2 s2o s2o 1.82u 24u 1
+pmos M2D1 y2 vbg s2o s2o 5.6u 24u 1 "sets g2 = 2.78, which puts vbg near 1.01 V at tt"
+pmos M2D2 y2 vbg s2o s2o 5.6u 24u 1
 nmos MN2S1 x2 da vss vss 14u 56u 1 "two copies of MN2A set G = 2"
 nmos MN2S2 x2 da vss vss 14u 56u 1
 nmos MN2D1 y2 y2 vss vss 14u 56u 1
