@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {triode 0.5u/25u with its gate on vdd: about 320 kOhm at tt} 0 -160 0 0 0.2 0.2 {}
-T {gate on vdd costs no current, and mobility and overdrive move the pole only 49 to 67 kHz over the corners} 0 -130 0 0 0.2 0.2 {}
-T {c_filt as six 28.85u plates (7.5 pF, 66 kHz at tt), since the kit's generator draws plates up to 30 um} 400 120 0 0 0.2 0.2 {}
+T {gate on vdd costs no current, and mobility and overdrive move the pole only 42 to 57 kHz over the corners} 0 -130 0 0 0.2 0.2 {}
+T {c_filt as seven 28.85u plates (8.8 pF, 57 kHz at tt), since the kit's generator draws plates up to 30 um} 400 120 0 0 0.2 0.2 {}
 T {the bypass releases about 0.4 pC of channel charge on opening; half-length dummies on both sides, gated by bypb, take it back} 200 70 0 0 0.2 0.2 {}
 T {bypass at three times MR's width: vfilt follows vbg with a quarter of the filter time constant during the start-up} 200 100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
@@ -43,6 +43,9 @@ C {devices/lab_pin.sym} 400 630 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=C_FILT6 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 670 0 1 {name=l40 sig_type=std_logic lab=vfilt}
 C {devices/lab_pin.sym} 400 730 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C_FILT7 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 770 0 1 {name=l42 sig_type=std_logic lab=vfilt}
+C {devices/lab_pin.sym} 400 830 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MBD1 l=12.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l12 sig_type=std_logic lab=bypb}
