@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes record the failures met while the gelref schematics were brought up, with the cause of each and the change made or still needed. Every figure comes from the schematics with estimated wire loads, from single benches run with ``signoff sim`` on 2026-12-25 unless a section says otherwise.
+These notes record the failures met while gelref was brought up on its schematics and then with its core drawn and extracted, with the cause of each and the change made or still needed. Every figure comes from single benches run with ``signoff sim`` on 2026-12-25. Sections up to Buffer phase margin were taken on the schematics with estimated wire loads, and the sections from Gain-cell halves onwards on the extracted core, unless a section says otherwise.
 
 vbg too low
 -----------
@@ -21,7 +21,11 @@ With cell 1's sinks mirrored from nb, the PTAT loop gain stayed within 5 dB of 0
 Noise
 -----
 
-The noise bench gives 624 uV rms at tt against 400 uV (593 uV before the change of cell 1's units). At 10 kHz the PTAT loop's mirror MN1/MN2 and pair M1/M2 give about 0.88 uV/rtHz each at vref, and the nc branch 0.5 uV/rtHz per device. Below 100 Hz the flicker noise of the 2u/4u pb units that feed nc and the tails of cell 1 dominates. The white part up to the filter pole (about 100 kHz) is about 500 uV and the flicker part about 250 uV. The core's noise scales with 1/sqrt(Ib), so meeting the row needs larger unit devices on pb, a lower-noise mirror (smaller W/L, larger area) and probably more current, which the low-power budget (47 uA of 60 uA at tt) only partly allows. This is open.
+The noise bench first gave 624 uV rms at tt. A .noise run with a summary point per device split it as follows: the PTAT pair and its mirror 505 uV, cell 1's nc branch 240 uV, cell 2's input pair and mirror 145 uV, the rest of cell 1 118 uV, the diodes' shot noise 105 uV and the other PTAT devices 106 uV. The pair's overdrive is fixed by ΔVD/(sqrt(m) - 1), so its noise falls only with current at the same overdrive.
+
+The pair now runs at 3 uA a side on six tail units (28.8/12 and 41.7/12 um) and its mirror is 30/20 um. A 14/40 or 18/40 mirror, as the review of this change proposed, raised nb, so that the start-up's vdd sense (gate on nb) drew 2.9 times its current and good never rose at slow_cold, and a larger mirror area pulled the mirror's pole into the loop's band (gain margin 0.3 to 3 dB). The loop is compensated with 3.75 pF, which puts its bandwidth near 100 kHz and filters the pair's noise. Cell 1's nc diode and sinks run at 0.4 V of overdrive (5/50 um) and cell 2's mirrors at w/l 0.25 (14/56 um). The pb units that feed a pair keep the shape of the units they are compared with, because 4/8 units against 2/4 units made the cell gains drift by 400 to 480 ppm over temperature.
+
+On the schematics this gave 394 uV at tt with c_filt at 7.5 pF. The extracted core read 401 uV, so c_filt went to seven plates (8.8 pF, pole 58 kHz at tt), which gives 377 uV on the extracted core. The pair and mirror remain the largest term (about 290 uV), and a further step of pair current would cost 2 to 4 uA of the low-power budget.
 
 Mismatch
 --------
@@ -41,7 +45,9 @@ A bypass switch of low resistance across the filter device put c_filt directly o
 good early
 ----------
 
-At tt, good rose while vref was still 8% away from its final value. The release delay (Ib/4 into 0.29 pF, about 1.2 us) ended before the filter and the low-power buffer had settled. The delay now charges 0.87 pF with about Ib/8, which takes about 7 us at tt. On the 1 ms ramp at fast_hot good still rises 15% away from vref, because at 125 C the PTAT loop runs and vbg passes the 0.6 V sense long before the core regulates, and the vdd sense (two PMOS diodes) trips lower when hot. A sense that follows the core's own regulation (cell 2's amplifier out of its rail) is the next step. This is open.
+At tt, good first rose while vref was still 8% away from its final value. The release delay (Ib/4 into 0.29 pF, about 1.2 us) ended before the filter and the low-power buffer had settled, and it now charges 0.87 pF with about Ib/8, about 7 us at tt. On the 1 ms ramp at fast_hot good still rose 14.6% away from vref, because at 125 C the PTAT loop runs and vbg passes the 0.6 V sense long before the core regulates.
+
+good now also waits for a replica of cell 2's output pair source. A pb unit widened by 33/32 feeds a PMOS follower on vbg (1.6/12 um, its well on its source), which must carry one Ib copied from nb (4/8 um). Until it does, the delay node is held at zero, so good and the bypass release wait, and good falls when the headroom is lost. The follower's width sets the margin: 1.6 um releases at 2.86 V of vdd on the 1 ms ramp at fast_hot, where vref is within 1% from 2.65 V, and 1.0 um released only at 3.12 V. The review of this change expected vref within 1% only above 2.98 V at 125 C, which would have left no room for a 0.2 V margin at 3.0 V, but this circuit regulates from about 2.65 V. On the schematics of the earlier core good rose at 2.68 to 2.85 V on the 1 ms ramp with at most 0.57% of error, and at 3.0 V and 125 C it rose with ff (0.34%) and with ss (0.28%, scratch deck).
 
 Bypass charge
 -------------
@@ -51,12 +57,14 @@ When good rose, the filter bypass (0.5/25 um, gate from 3.6 V to 0) released abo
 Start-up at slow_cold
 ---------------------
 
-At slow_cold the start-up takes 20.9 us against 20 us (20.2 us before the larger units of cell 1, whose gate load slows pb and nc). The injection pulls pb hard, Ib overshoots to about 4 uA, and the loop then settles with a tail of a few microseconds, which carries vbg 3% above its final value while the filter is bypassed. A weaker injection device (1/12 instead of 1/4 um) made it slower (20.6 us at slow_cold, 18.8 us at tt), so it was undone. This is open.
+At slow_cold the first start-up took 20.9 us. Probes on vbg, vfilt and Ib during the 10 us ramp showed the same sequence at every corner. The injection held the run detector's pb copy at only 0.1 to 0.25 uA while vdd ramped, and the loop took over near 10 to 11 us with a step of Ib to 2.5 to 4 uA. Cell 1's sinks lagged its tails during that step, so v1 fell below vd2, M2B took cell 2's whole input tail and da (2400 um2 of gate) discharged. vbg stayed near 0 V for about 2 us while da recharged, and then overshot to 1.27 to 1.39 V at slow_cold.
+
+The run detector now compares half a pb unit with its reference, so the injection holds Ib near 0.55 uA and the step at the take-over falls from 4.0 to 2.4 uA at slow_cold. The bypass is three times the filter device's width (1.5/25 um, with its dummies scaled), so vfilt follows vbg with a quarter of the filter time constant while the filter is bypassed. Clamps on the cells' amplifier outputs did not help, because v1 regulates only 0.12 to 0.15 V above vd2 and a clamp strong enough to protect da leaks while the cell regulates. On the schematics of the earlier core this gave 18.5, 19.5 and 18.9 us at tt, slow_cold and fast_hot. The noise changes (larger PTAT loop, 3.75 pF compensation, larger filter and mirrors) lengthened the dip of the cells to 22.4 to 23.9 us on the schematics.
 
 Mode switch disturbance
 -----------------------
 
-Toggling fast moved vref by +17 mV (low power to fast) and -16 mV (fast to low power), and vref recovered with the filter time constant in about 6 us. The buffer's tail voltage changes with its current, and the gate capacitance of the input pair (200/1 um, about 0.6 pF) couples that step onto c_filt through the high-impedance filter node. A 32 fF capacitor from fast_hvb to vinp, which swings the other way, now returns most of that charge: the switch takes 1.2 us at tt. The step grows with temperature (about 14 mV at slow_cold and 27 mV at fast_hot before the capacitor) while the capacitor's charge follows vdd, so both outer corners still take 4.1 to 4.4 us against the 2000 ns row. A compensating swing that grows with temperature (a PTAT level rather than vdd) is the next step. This is open.
+Toggling fast first moved vref by about 17 mV, because c_filt supplied the change of the input pair's inversion charge through the filter resistance. A 32 fF capacitor from fast_hvb cancelled it at tt only, since its swing follows vdd while the charge follows the pair's vsg, and the switch took 4.1 to 4.4 us at the outer corners. The pair is now 80/0.4 um, the W/L of the former 200/1 um at a sixth of its gate area, which still draws 14 to 18 fC. A PMOS diode of a fifth of a pair device (Mreplica) carries a tenth of the whole tail in both modes, so it runs at the pair's current density and its node falls by the pair's rise of vsg at each change. 80 fF from it to vinp (CREP) returns the pair's charge, the fold nodes' Cgd term included. A replica fed only from the switched current, as first proposed, would idle at zero in low-power mode and cancel by an amount that depends on the corner and on the dwell. The mode bench measures c_filt and the filter time constant with a known charge and prints the charge drawn at each toggle. On the schematics this was at most 2.1 fC in either direction after dwells of 1 us or 10 us, and the switch took 336 ns at tt, 443 ns at slow_cold and 596 ns at fast_hot. Because the replica's node follows vdd, CREP couples vdd onto c_filt, which lowers the PSRR at 1 MHz by about 4 dB.
 
 Kick settling and the start-up tail
 -----------------------------------
@@ -76,9 +84,24 @@ The first tc bench swept temperature in DC. At slow_cold its first point was not
 Saturation margin of the PTAT amplifier
 ---------------------------------------
 
-The gain bench prints |vds| - |vdsat| of the PTAT pair, the sinks, the tails and the amplifier inputs. At 25 C the smallest is 0.21 V (MA2), but at 125 C MA2 leaves saturation by 66 mV at tt and 119 mV at fast_hot, because ao rises with the long NMOS legs while d2 falls. A 1.5/4 um pair lifts the amplifier tail enough (margin 0.05 V at tt, 0.006 V at fast_hot) but lowers the loop's gain margin to 4.9 dB, so the legs and the compensation must be retuned with it. This is open.
+The gain bench prints |vds| - |vdsat| of the PTAT pair, the sinks, the tails and the amplifier inputs at -25, 25 and 125 C. MA2 first left saturation by 66 mV at tt and 119 mV at fast_hot near 125 C. The cause was ao, which sits one VGS of the 1/20 um legs above ground (1.31 V at ff and 125 C), not the amplifier pair. 2/20 um legs lower ao by about 0.27 V. The amplifier then takes 16/4 um inputs on six pb units and 3.75 pF, which keeps 7.9 dB of gain margin and 71 to 74 degrees. The smallest margin is 0.149 V (MA2 at fast_hot) on the schematics. The row is read from the devices by name, so it runs in a configuration of the schematics (signoff/schematic.toml).
 
-Buffer phase margin on a stand-in bias
---------------------------------------
+Buffer phase margin
+-------------------
 
-pm_buffer still biases the buffer with an ideal 1 uA sink and feeds vinp from an ideal source through 300 kOhm onto c_filt. It gives 79 to 81 degrees in fast mode and 85 to 86 degrees in low-power mode at every corner. A version on the real core converged in fast mode but not in low-power mode at tt, for the reason above.
+pm_buffer first biased the buffer with an ideal 1 uA sink and drove vinp from an ideal source. It now runs the buffer on the core's own ibuf and vfilt with the loop broken only at the buffer output. Low power did not converge at fast_hot with the node sets of the core alone, because the fast legs' nodes sit at the rails, so the bench sets the buffer's nodes for the selected mode. Both modes then converge at every corner with gmin = 1e-10 and 5 GOhm leaks, and the schematics gave 77 to 81 degrees in fast mode and 84 to 86 degrees in low-power mode with 10 and 11 pF.
+
+Gain-cell halves
+----------------
+
+The drawn gain cells split each pair into two halves placed ABBA with a dummy at each end. With halves of half the width (M2C down to 0.91 um) the extracted core gave vref 0.980 V at tt instead of 1.010 V, because the narrow halves have another threshold and mobility than the whole device. Putting the halves into the schematic and widening M1B and M2D brought vbg back to 1.011 V but tilted the box coefficient to 103 ppm/C at tt, since the narrow halves also made the cell gains drift more with temperature (g1 from 208 to 342 ppm). The halves are now at the whole device's width and twice its length, in the schematic as drawn, so each half behaves as the whole device did: 1.010 V and 27.8 ppm/C at tt on the extracted core. The halves load v1 and vbg with four times the gate area, which cut cell 1's phase margin to 44 degrees, so C1 went from 0.6 to 1 pF (67 degrees at tt).
+
+Coupling in the drawn start-up
+------------------------------
+
+The first extracted core started in 29.7 us at tt, and good switched on and off from 25 us. The layout's channels carried the tracks in alphabetical order, so byp and bypb ran beside vbg and vfilt, and each switching edge coupled a few fC into them. The charge at the bypass release dropped Ib, the hold comparator reset the delay, and the cycle repeated. Each leaf's script now puts its switching nets first and the supplies between them and the quiet nets, and the same bench gave 19.5 us with good_valid at 0.1%.
+
+The PTAT loop alone
+-------------------
+
+A bench of the drawn PTAT loop on the diode array alone, released from a forced operating point near its running state, fell to zero current at tt and slow_cold on the schematic and on the extracted netlist, with vd2 pulled below ground while the pair's tail collapsed. Without the start-up and the gain cells' load on pb, the loop does not hold from that forced state. The drawn PTAT loop's own row is therefore its loop gain (pm_bias) in the drawn core, and the loop alone is not judged.
