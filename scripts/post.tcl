@@ -50,19 +50,46 @@ proc startup {} {
     figure good_error_pct [expr {[measure::error_while_high $times $vref $good $threshold] * 100}]
 }
 
-# fast raised, then lowered, then a kick in low-power mode; each window ends at the next event
+# integral of values over [from, to] by trapezoids
+proc integral {times values from to} {
+    lassign [measure::window $times $values $from $to] windowTimes windowValues
+    set sum 0.0
+    foreach t0 [lrange $windowTimes 0 end-1] t1 [lrange $windowTimes 1 end] \
+        v0 [lrange $windowValues 0 end-1] v1 [lrange $windowValues 1 end] {
+        set sum [expr {$sum + ($v0 + $v1) / 2.0 * ($t1 - $t0)}]
+    }
+    return $sum
+}
+
+# charge that the buffer drew from c_filt over [edge - 10 ns, edge + span]: what c_filt lost
+# plus what the filter resistance brought in meanwhile, with the offset of vfilt from vbg
+proc edge_charge {times offsets edge capacitance tau span} {
+    set from [expr {$edge - 10e-9}]
+    set to [expr {$edge + $span}]
+    set lost [expr {[measure::at $times $offsets $from] - [measure::at $times $offsets $to]}]
+    set brought [expr {-[integral $times $offsets $from $to] / $tau}]
+    return [expr {$capacitance * ($lost + $brought)}]
+}
+
+# fast raised at the end of a long low-power dwell, lowered after 10 us, a kick in low-power
+# mode, then toggles 1 us apart, and last a known charge into the filter node
 proc mode {} {
-    lassign [measure::read_columns [file join [folder] mode.txt]] times vref - drive - connect
+    lassign [measure::read_columns [file join [folder] mode.txt]] \
+        times vref - drive - connect - vfilt - vbg - calibration
     set threshold [expr {[tcl::mathfunc::max {*}$drive] / 2.0}]
     set raised [measure::rising_edges $times $drive $threshold]
     set lowered [measure::falling_edges $times $drive $threshold]
     set kicks [measure::rising_edges $times $connect [expr {[tcl::mathfunc::max {*}$connect] / 2.0}]]
-    if {[llength $raised] != 1 || [llength $lowered] != 1 || [llength $kicks] != 1} {
-        error "post: expected one rise and one fall of fast and one kick"
+    set calibrations [measure::rising_edges $times $calibration 0.5]
+    if {[llength $raised] < 2 || [llength $raised] != [llength $lowered] || [llength $kicks] != 1
+        || [llength $calibrations] != 1} {
+        error "post: expected rises and falls of fast in pairs, at least two of each, one kick and one calibration"
     }
-    set events [list [lindex $raised 0] [lindex $lowered 0] [lindex $kicks 0] [lindex $times end]]
+    set toggles [lsort -real [concat $raised $lowered]]
+    set events [list [lindex $raised 0] [lindex $lowered 0] [lindex $kicks 0] \
+        {*}[lrange $toggles 2 end] [lindex $calibrations 0] [lindex $times end]]
     if {[lsort -real $events] ne $events} {
-        error "post: the rise of fast, its fall and the kick are out of order"
+        error "post: the toggles of fast, the kick and the calibration are out of order"
     }
 
     set switch 0.0
@@ -73,8 +100,43 @@ proc mode {} {
         set switch [expr {max($switch, [measure::settle_time $windowTimes $windowValues $from 0.5e-3 0.0])}]
     }
     figure switch_ns [expr {$switch * 1e9}]
-    lassign [measure::window $times $vref [lindex $events 2] [lindex $events 3]] windowTimes windowValues
+    lassign [measure::window $times $vref [lindex $events 2] [expr {[lindex $events 3] - 10e-9}]] \
+        windowTimes windowValues
     figure kick_settle_ns [expr {[measure::settle_time $windowTimes $windowValues [lindex $events 2] 0.5e-3] * 1e9}]
+
+    # the calibration charge against the step of vfilt 30 ns after it, and the decay of vfilt - vbg
+    # from 0.1 to 1.6 us; vbg itself moves by a third of the step at first, so the step is taken
+    # on vfilt alone
+    set pulse [lindex $calibrations 0]
+    if {$pulse + 1.6e-6 > [lindex $times end]} {
+        error "post: the record ends less than 1.6 us after the calibration"
+    }
+    set charge [expr {1e-6 * [integral $times $calibration [expr {$pulse - 10e-9}] [expr {$pulse + 30e-9}]]}]
+    set offsets {}
+    foreach filtered $vfilt reference $vbg {
+        lappend offsets [expr {$filtered - $reference}]
+    }
+    set jump [expr {[measure::at $times $vfilt [expr {$pulse + 30e-9}]] - [measure::at $times $vfilt [expr {$pulse - 10e-9}]]}]
+    set early [measure::at $times $offsets [expr {$pulse + 0.1e-6}]]
+    set late [measure::at $times $offsets [expr {$pulse + 1.6e-6}]]
+    if {$jump <= 0 || $late <= 0 || $early <= $late} {
+        error "post: vfilt does not step up and decay after the calibration"
+    }
+    set capacitance [expr {$charge / $jump}]
+    set tau [expr {1.5e-6 / log($early / $late)}]
+    figure c_filt_pf [expr {$capacitance * 1e12}]
+    figure tau_filter_us [expr {$tau * 1e6}]
+
+    # each span ends 100 ns before the next toggle; the first rise and fall follow long
+    # dwells, the last ones dwells of 1 us
+    set largest 0.0
+    foreach {name edge} [list rise [lindex $raised 0] fall [lindex $lowered 0] \
+        rise_short [lindex $raised end] fall_short [lindex $lowered end]] {
+        set charge [edge_charge $times $offsets $edge $capacitance $tau 0.9e-6]
+        figure charge_${name}_fc [expr {$charge * 1e15}]
+        set largest [expr {max($largest, abs($charge))}]
+    }
+    figure charge_fc [expr {$largest * 1e15}]
 }
 
 # temperature sweep of vref

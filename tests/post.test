@@ -84,15 +84,25 @@ test post-main-nine {a conversion with nine kicks is refused} -setup {
     run_post main $folder
 } -returnCodes error -match glob -result {*expected ten kicks, found 9*}
 
-# vref disturbed by each toggle of fast, then by a kick
-proc mode_record {path steps taus {kickLead 0.0}} {
+# vref disturbed by each toggle of fast and by a kick, and vfilt by the charge that each toggle
+# draws from c_filt (7 pF, 2.9 us); toggles at 2, 6, 12, 13, 14 and 15 us, the kick at 10 us
+# and 20 fC of calibration at 16 us
+proc mode_record {path steps taus {kickLead 0.0} {charges {0 0 0 0 0 0}} {calibrated 1}} {
     lassign $steps raiseStep lowerStep kickStep
     lassign $taus raiseTau lowerTau kickTau
+    set capacitance 7e-12
+    set tau 2.9e-6
+    set toggles {2e-6 6e-6 12e-6 13e-6 14e-6 15e-6}
     set handle [open $path w]
-    for {set index 0} {$index <= 14000} {incr index} {
+    for {set index 0} {$index <= 18000} {incr index} {
         set time [expr {$index * 1e-9}]
         set vref 1.07
-        set drive [expr {($time >= 2e-6 && $time < 6e-6) ? 1.2 : 0.0}]
+        set drive 0.0
+        foreach edge $toggles {
+            if {$time >= $edge} {
+                set drive [expr {1.2 - $drive}]
+            }
+        }
         set connect [expr {$time >= 10e-6 ? 3.3 : 0.0}]
         if {$time >= 2e-6 && $time < 6e-6} {
             set vref [expr {$vref + $raiseStep * exp(-($time - 2e-6) / $raiseTau)}]
@@ -101,7 +111,19 @@ proc mode_record {path steps taus {kickLead 0.0}} {
         } elseif {$time >= 10e-6 - $kickLead} {
             set vref [expr {$vref - $kickStep * exp(-($time - 10e-6 + $kickLead) / $kickTau)}]
         }
-        puts $handle [format "%.9e %.9e %.9e %.9e %.9e %.9e" $time $vref $time $drive $time $connect]
+        set vbg 1.07
+        set vfilt $vbg
+        foreach edge $toggles charge $charges {
+            if {$time >= $edge} {
+                set vfilt [expr {$vfilt - $charge / $capacitance * exp(-($time - $edge) / $tau)}]
+            }
+        }
+        set calibration [expr {($calibrated && $time >= 16e-6 && $time < 16.02e-6) ? 1.0 : 0.0}]
+        if {$calibrated && $time >= 16.02e-6} {
+            set vfilt [expr {$vfilt + 20e-15 / $capacitance * exp(-($time - 16.02e-6) / $tau)}]
+        }
+        puts $handle [format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" \
+            $time $vref $time $drive $time $connect $time $vfilt $time $vbg $time $calibration]
     }
     close $handle
 }
@@ -134,6 +156,34 @@ test post-mode-kick-lead {a kick switch that conducts 5 ns before its drive cros
 } -body {
     format %.0f [value_of [run_post mode $folder] switch_ns]
 } -result 300
+
+test post-mode-calibration {the calibration gives c_filt and the filter time constant} -setup {
+    set folder [makeDirectory mode_calibration]
+    mode_record [file join $folder mode.txt] {0.002 -0.002 0.097} {20e-9 20e-9 100e-9}
+} -body {
+    set text [run_post mode $folder]
+    list [format %.1f [value_of $text c_filt_pf]] [format %.1f [value_of $text tau_filter_us]]
+} -result {7.0 2.9}
+
+test post-mode-charge {each toggle's charge is found, the short dwells despite the decay of the one before} -setup {
+    set folder [makeDirectory mode_charge]
+    mode_record [file join $folder mode.txt] {0.002 -0.002 0.097} {20e-9 20e-9 100e-9} 0.0 \
+        {-6e-15 6e-15 -20e-15 20e-15 -3e-15 4e-15}
+} -body {
+    set text [run_post mode $folder]
+    set charges {}
+    foreach name {rise fall rise_short fall_short} {
+        lappend charges [format %.1f [value_of $text charge_${name}_fc]]
+    }
+    lappend charges [format %.1f [value_of $text charge_fc]]
+} -result {-6.0 6.0 -3.0 4.0 6.0}
+
+test post-mode-uncalibrated {a record without the calibration charge is refused} -setup {
+    set folder [makeDirectory mode_uncalibrated]
+    mode_record [file join $folder mode.txt] {0.002 -0.002 0.097} {20e-9 20e-9 100e-9} 0.0 {0 0 0 0 0 0} 0
+} -body {
+    run_post mode $folder
+} -returnCodes error -match glob -result {*one calibration*}
 
 test post-unknown {an unknown figure kind is refused} -body {
     run_post noise [temporaryDirectory]

@@ -44,13 +44,13 @@ C {devices/lab_pin.sym} 20 410 0 1 {name=l26 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 380 0 0 {name=l27 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {10 uA sets 100 ns in low power} -20 425 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 380 0 0 {name=Minp l=1u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 380 0 0 {name=Minp l=0.4u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 350 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 300 410 0 1 {name=l30 sig_type=std_logic lab=folda}
 C {devices/lab_pin.sym} 260 380 0 0 {name=l31 sig_type=std_logic lab=vinp}
 C {devices/lab_pin.sym} 300 380 0 1 {name=l32 sig_type=std_logic lab=tail}
-T {gm 0.8 mS at 90 uA, area for offset} 260 425 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 380 0 0 {name=Minn l=1u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L of 200/1 for gm at a sixth of its gate charge} 260 425 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 380 0 0 {name=Minn l=0.4u w=80u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 350 0 1 {name=l33 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 580 410 0 1 {name=l34 sig_type=std_logic lab=foldb}
 C {devices/lab_pin.sym} 540 380 0 0 {name=l35 sig_type=std_logic lab=vinn}
@@ -166,18 +166,42 @@ C {devices/lab_pin.sym} 1420 1070 0 1 {name=l113 sig_type=std_logic lab=foldb}
 C {devices/lab_pin.sym} 1420 1130 0 1 {name=l114 sig_type=std_logic lab=foldb_sw}
 C {devices/lab_pin.sym} 1380 1100 0 0 {name=l115 sig_type=std_logic lab=fast_hv}
 C {devices/lab_pin.sym} 1420 1100 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {mode-switch charge} 0 1250 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1340 0 0 {name=CCOMP model=cap_cmim w=4.55e-6 l=4.55e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1310 0 0 {name=l117 sig_type=std_logic lab=vinp}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l118 sig_type=std_logic lab=fast_hvb}
-T {32 fF: fast_hvb moves by vdd against the tail step, which the pair's gate couples onto c_filt} -20 1385 0 0 0.15 0.15 {}
+T {gate charge replica} 0 1250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1340 0 0 {name=Mreplica l=0.4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1310 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l118 sig_type=std_logic lab=rep}
+C {devices/lab_pin.sym} -20 1340 0 0 {name=l119 sig_type=std_logic lab=rep}
+C {devices/lab_pin.sym} 20 1340 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {a fifth of Minp at a tenth of the tail, so at its density in both modes} -20 1385 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 1340 0 0 {name=Mrep_sink l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 1310 0 1 {name=l121 sig_type=std_logic lab=rep}
+C {devices/lab_pin.sym} 300 1370 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 1340 0 0 {name=l123 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 300 1340 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {1 uA, a tenth of Mtail} 260 1385 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 1340 0 0 {name=Mrep_sink_fast l=2u w=34u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1310 0 1 {name=l125 sig_type=std_logic lab=rep_sw}
+C {devices/lab_pin.sym} 580 1370 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1340 0 0 {name=l127 sig_type=std_logic lab=nf}
+C {devices/lab_pin.sym} 580 1340 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {17 uA, a tenth of Mtail_fast} 540 1385 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1340 0 0 {name=Mswitch_rep l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1310 0 1 {name=l129 sig_type=std_logic lab=rep}
+C {devices/lab_pin.sym} 860 1370 0 1 {name=l130 sig_type=std_logic lab=rep_sw}
+C {devices/lab_pin.sym} 820 1340 0 0 {name=l131 sig_type=std_logic lab=fast_hv}
+C {devices/lab_pin.sym} 860 1340 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {switched at the drain like the fast sinks} 820 1385 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1120 1340 0 0 {name=CREP model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1310 0 0 {name=l133 sig_type=std_logic lab=vinp}
+C {devices/lab_pin.sym} 1120 1370 0 0 {name=l134 sig_type=std_logic lab=rep}
+T {80 fF: rep falls as the tail rises, which returns the charge of Minp's gate and overlaps} 1100 1385 0 0 0.15 0.15 {}
 T {wire loads} 0 1490 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 1580 0 0 {name=cw_nf m=1 value=20f lvs_ignore=open}
-C {devices/lab_pin.sym} 0 1550 0 0 {name=l119 sig_type=std_logic lab=nf}
-C {devices/lab_pin.sym} 0 1610 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 1550 0 0 {name=l135 sig_type=std_logic lab=nf}
+C {devices/lab_pin.sym} 0 1610 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 280 1580 0 0 {name=cw_pf m=1 value=20f lvs_ignore=open}
-C {devices/lab_pin.sym} 280 1550 0 0 {name=l121 sig_type=std_logic lab=pf}
-C {devices/lab_pin.sym} 280 1610 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1550 0 0 {name=l137 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} 280 1610 0 0 {name=l138 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 560 1580 0 0 {name=cw_ibias m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 560 1550 0 0 {name=l123 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 560 1610 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 1550 0 0 {name=l139 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 560 1610 0 0 {name=l140 sig_type=std_logic lab=vss}

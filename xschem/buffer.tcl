@@ -12,8 +12,8 @@ nmos Msink_bias nb nb vss vss 2u 2u 1 "1 uA unit of every sink"
 
 group "input pair and low-power legs"
 pmos Mtail tail ibias vdd vdd 20u 4u 10 "10 uA sets 100 ns in low power"
-pmos Minp folda vinp tail tail 200u 1u 10 "gm 0.8 mS at 90 uA, area for offset"
-pmos Minn foldb vinn tail tail 200u 1u 10
+pmos Minp folda vinp tail tail 80u 0.4u 10 "W/L of 200/1 for gm at a sixth of its gate charge"
+pmos Minn foldb vinn tail tail 80u 0.4u 10
 nmos Msinka folda nb vss vss 16u 2u 8 "half tail plus 3 uA"
 nmos Msinkb foldb nb vss vss 16u 2u 8
 
@@ -41,8 +41,12 @@ nmos Mswitch_sinka folda fast_hv folda_sw vss 20u 0.45u 2
 nmos Msinkb_fast foldb_sw nf vss vss 254u 2u 127
 nmos Mswitch_sinkb foldb fast_hv foldb_sw vss 20u 0.45u 2
 
-group "mode-switch charge"
-mim CCOMP vinp fast_hvb 4.55e-6 4.55e-6 "32 fF: fast_hvb moves by vdd against the tail step, which the pair's gate couples onto c_filt"
+group "gate charge replica"
+pmos Mreplica rep rep vdd vdd 16u 0.4u 2 "a fifth of Minp at a tenth of the tail, so at its density in both modes"
+nmos Mrep_sink rep nb vss vss 2u 2u 1 "1 uA, a tenth of Mtail"
+nmos Mrep_sink_fast rep_sw nf vss vss 34u 2u 17 "17 uA, a tenth of Mtail_fast"
+nmos Mswitch_rep rep fast_hv rep_sw vss 4u 0.45u 1 "switched at the drain like the fast sinks"
+mim CREP vinp rep 7.3e-6 7.3e-6 "80 fF: rep falls as the tail rises, which returns the charge of Minp's gate and overlaps"
 
 group "wire loads"
 wire_load cw_nf nf 20f
