@@ -40,6 +40,17 @@ xconnect vout 0 kick 0 sg13_hv_nmos w=20u l=0.45u ng=4
 .nodeset v(xcore.xstart.stopped)=0 v(xcore.xstart.delay_b)=0
 .nodeset v(xcore.xstart.delay_buf)={vdd}
 
+* the buffer's own nodes in the selected mode; without them low power does not converge at
+* fast_hot, where the fast legs' nodes sit at the rails
+.nodeset v(fast_hv)={mode*vdd} v(fast_hvb)={(1-mode)*vdd}
+.nodeset v(xbuffer.ncas)=1.23 v(xbuffer.nb)=0.6 v(xbuffer.tail)={mode ? 1.6 : 1.36}
+.nodeset v(xbuffer.folda)={mode ? 0.48 : 0.62} v(xbuffer.foldb)={mode ? 0.48 : 0.61}
+.nodeset v(xbuffer.mirror)={vdd-(mode ? 1.23 : 0.83)} v(xbuffer.mgate)={vdd-(mode ? 0.62 : 0.41)}
+.nodeset v(xbuffer.mdrain)={vdd-(mode ? 0.62 : 0.42)} v(xbuffer.nf)={mode ? 0.6 : 0.38}
+.nodeset v(xbuffer.pf)={vdd-(mode ? 0.94 : 0.53)} v(xbuffer.rep)={vdd-(mode ? 0.59 : 0.36)}
+.nodeset v(xbuffer.nf_sw)={mode ? 1.48 : vdd} v(xbuffer.tail_sw)={mode ? 1.7 : vdd}
+.nodeset v(xbuffer.folda_sw)={mode*0.47} v(xbuffer.foldb_sw)={mode*0.46} v(xbuffer.rep_sw)={mode*2.51}
+
 * Ib in uA: the 16 units of Q2 carry 1 uA at the lone unit's density
 .include $ROOT/bench/ib_probe.spice
 bib ib_probe 0 v=exp((v(xcore.vd2)-v(vunit))/(8.617333e-5*(temper+273.15)))
