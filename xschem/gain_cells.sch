@@ -97,213 +97,281 @@ C {devices/lab_pin.sym} 3940 170 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3900 140 0 0 {name=l67 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 3940 140 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C} 3900 185 0 0 0.15 0.15 {}
-T {cell 1 amplifier} 0 290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP1A1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {nc precharge} 0 290 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP1K l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 410 0 1 {name=l70 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l70 sig_type=std_logic lab=nc_low}
 C {devices/lab_pin.sym} -20 380 0 0 {name=l71 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {four pb units: the amplifier slews its load faster than the pair slews x1, else a kick leaves a limit cycle} -20 425 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 380 0 0 {name=MP1A2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 350 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 410 0 1 {name=l74 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 260 380 0 0 {name=l75 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 300 380 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 380 0 0 {name=MP1A3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.8 of a unit: nc is pushed until it is within a fifth of Ib, also while Ib rises} -20 425 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 380 0 0 {name=MN1K l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 350 0 1 {name=l73 sig_type=std_logic lab=nc_low}
+C {devices/lab_pin.sym} 300 410 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 380 0 0 {name=l75 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 300 380 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {same w/l as MN1C} 260 425 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 380 0 0 {name=MP1H1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 350 0 1 {name=l77 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 410 0 1 {name=l78 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 580 410 0 1 {name=l78 sig_type=std_logic lab=nc_feed}
 C {devices/lab_pin.sym} 540 380 0 0 {name=l79 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 580 380 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 380 0 0 {name=MP1A4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1000 um2 on nc would lag the tails by 2 us after the loop takes over, and v1 would fall below vd2} 540 425 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 380 0 0 {name=MP1H2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 350 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 410 0 1 {name=l82 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 860 410 0 1 {name=l82 sig_type=std_logic lab=nc_feed}
 C {devices/lab_pin.sym} 820 380 0 0 {name=l83 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 860 380 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 380 0 0 {name=MP1X l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 350 0 1 {name=l85 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1140 410 0 1 {name=l86 sig_type=std_logic lab=v1a}
-C {devices/lab_pin.sym} 1100 380 0 0 {name=l87 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1140 380 0 1 {name=l88 sig_type=std_logic lab=t1}
-T {x1 drives the inverting side} 1100 425 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 380 0 0 {name=MP1Y l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 350 0 1 {name=l89 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1420 410 0 1 {name=l90 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1380 380 0 0 {name=l91 sig_type=std_logic lab=y1}
-C {devices/lab_pin.sym} 1420 380 0 1 {name=l92 sig_type=std_logic lab=t1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 380 0 0 {name=MN1O l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 350 0 1 {name=l93 sig_type=std_logic lab=v1a}
-C {devices/lab_pin.sym} 1700 410 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 380 0 0 {name=l95 sig_type=std_logic lab=m1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 380 0 0 {name=MP1H3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 350 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 410 0 1 {name=l86 sig_type=std_logic lab=nc_feed}
+C {devices/lab_pin.sym} 1100 380 0 0 {name=l87 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1140 380 0 1 {name=l88 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 380 0 0 {name=MP1H4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 350 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 410 0 1 {name=l90 sig_type=std_logic lab=nc_feed}
+C {devices/lab_pin.sym} 1380 380 0 0 {name=l91 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1420 380 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 380 0 0 {name=MN1H l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 350 0 1 {name=l93 sig_type=std_logic lab=nc_feed}
+C {devices/lab_pin.sym} 1700 410 0 1 {name=l94 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 1660 380 0 0 {name=l95 sig_type=std_logic lab=nc_low}
 C {devices/lab_pin.sym} 1700 380 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 380 0 0 {name=MN1M l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 350 0 1 {name=l97 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1980 410 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 380 0 0 {name=l99 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 1980 380 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2240 380 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 350 0 0 {name=l101 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 2240 410 0 0 {name=l102 sig_type=std_logic lab=v1a}
-T {1 pF across the amplifier splits the poles; the halves at twice the length load v1 four times more} 2220 425 0 0 0.15 0.15 {}
-T {cell 2 input pair} 0 530 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 620 0 0 {name=MP2I1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 590 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 650 0 1 {name=l104 sig_type=std_logic lab=s2i}
-C {devices/lab_pin.sym} -20 620 0 0 {name=l105 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 620 0 1 {name=l106 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 620 0 0 {name=MP2I2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 590 0 1 {name=l107 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 650 0 1 {name=l108 sig_type=std_logic lab=s2i}
-C {devices/lab_pin.sym} 260 620 0 0 {name=l109 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 300 620 0 1 {name=l110 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 620 0 0 {name=M2A1 l=24u w=6.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 590 0 1 {name=l111 sig_type=std_logic lab=s2i}
-C {devices/lab_pin.sym} 580 650 0 1 {name=l112 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 540 620 0 0 {name=l113 sig_type=std_logic lab=vd2}
-C {devices/lab_pin.sym} 580 620 0 1 {name=l114 sig_type=std_logic lab=s2i}
-T {0.3 V overdrive at 27 C} 540 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 620 0 0 {name=M2A2 l=24u w=6.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 590 0 1 {name=l115 sig_type=std_logic lab=s2i}
-C {devices/lab_pin.sym} 860 650 0 1 {name=l116 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 820 620 0 0 {name=l117 sig_type=std_logic lab=vd2}
-C {devices/lab_pin.sym} 860 620 0 1 {name=l118 sig_type=std_logic lab=s2i}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 620 0 0 {name=M2B1 l=24u w=16.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 590 0 1 {name=l119 sig_type=std_logic lab=s2i}
-C {devices/lab_pin.sym} 1140 650 0 1 {name=l120 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1100 620 0 0 {name=l121 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 1140 620 0 1 {name=l122 sig_type=std_logic lab=s2i}
-T {wide enough to split the tail evenly, 0.16 V at -25 C} 1100 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 620 0 0 {name=M2B2 l=24u w=16.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 590 0 1 {name=l123 sig_type=std_logic lab=s2i}
-C {devices/lab_pin.sym} 1420 650 0 1 {name=l124 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1380 620 0 0 {name=l125 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 1420 620 0 1 {name=l126 sig_type=std_logic lab=s2i}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 620 0 0 {name=MN2A l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 590 0 1 {name=l127 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 1700 650 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 620 0 0 {name=l129 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 1700 620 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {w/l 0.25 lowers the mirror gm, da stays below 0.9 V at 125 C} 1660 665 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 620 0 0 {name=MN2B l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 590 0 1 {name=l131 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1980 650 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 620 0 0 {name=l133 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1980 620 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {cell 2 output pair} 0 770 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 860 0 0 {name=MP2O1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l135 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 890 0 1 {name=l136 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} -20 860 0 0 {name=l137 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 860 0 1 {name=l138 sig_type=std_logic lab=vdd}
-T {four pb units feed 4 Ib} -20 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 860 0 0 {name=MP2O2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 830 0 1 {name=l139 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 890 0 1 {name=l140 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 260 860 0 0 {name=l141 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 300 860 0 1 {name=l142 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 860 0 0 {name=MP2O3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 830 0 1 {name=l143 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 890 0 1 {name=l144 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 540 860 0 0 {name=l145 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 580 860 0 1 {name=l146 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 860 0 0 {name=MP2O4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 830 0 1 {name=l147 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 890 0 1 {name=l148 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 820 860 0 0 {name=l149 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 860 860 0 1 {name=l150 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 860 0 0 {name=M2C1 l=24u w=1.82u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 830 0 1 {name=l151 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 1140 890 0 1 {name=l152 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1100 860 0 0 {name=l153 sig_type=std_logic lab=vd2}
-C {devices/lab_pin.sym} 1140 860 0 1 {name=l154 sig_type=std_logic lab=s2o}
-T {gain knob: M2C and M2D 2% narrower give 1% more total gain} 1100 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 860 0 0 {name=M2C2 l=24u w=1.82u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 830 0 1 {name=l155 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 1420 890 0 1 {name=l156 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1380 860 0 0 {name=l157 sig_type=std_logic lab=vd2}
-C {devices/lab_pin.sym} 1420 860 0 1 {name=l158 sig_type=std_logic lab=s2o}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 860 0 0 {name=M2D1 l=24u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 830 0 1 {name=l159 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 1700 890 0 1 {name=l160 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 1660 860 0 0 {name=l161 sig_type=std_logic lab=vbg}
-C {devices/lab_pin.sym} 1700 860 0 1 {name=l162 sig_type=std_logic lab=s2o}
-T {sets g2 = 2.78, which puts vbg near 1.01 V at tt} 1660 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1960 860 0 0 {name=M2D2 l=24u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 830 0 1 {name=l163 sig_type=std_logic lab=s2o}
-C {devices/lab_pin.sym} 1980 890 0 1 {name=l164 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 1940 860 0 0 {name=l165 sig_type=std_logic lab=vbg}
-C {devices/lab_pin.sym} 1980 860 0 1 {name=l166 sig_type=std_logic lab=s2o}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 860 0 0 {name=MN2S1 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2260 830 0 1 {name=l167 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2260 890 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2220 860 0 0 {name=l169 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 2260 860 0 1 {name=l170 sig_type=std_logic lab=vss}
-T {two copies of MN2A set G = 2} 2220 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 860 0 0 {name=MN2S2 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2540 830 0 1 {name=l171 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2540 890 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2500 860 0 0 {name=l173 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 2540 860 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 860 0 0 {name=MN2D1 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 830 0 1 {name=l175 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 2820 890 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2780 860 0 0 {name=l177 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 2820 860 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3080 860 0 0 {name=MN2D2 l=56u w=14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3100 830 0 1 {name=l179 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 3100 890 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3060 860 0 0 {name=l181 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 3100 860 0 1 {name=l182 sig_type=std_logic lab=vss}
-T {cell 2 amplifier} 0 1010 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MP2A1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l183 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l184 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l185 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l186 sig_type=std_logic lab=vdd}
-T {four pb units: the amplifier slews its load faster than the pair slews x2, else a kick leaves a limit cycle} -20 1145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 1100 0 0 {name=MP2A2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 1070 0 1 {name=l187 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 300 1130 0 1 {name=l188 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 260 1100 0 0 {name=l189 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 300 1100 0 1 {name=l190 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 1100 0 0 {name=MP2A3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 1070 0 1 {name=l191 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 1130 0 1 {name=l192 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 540 1100 0 0 {name=l193 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 580 1100 0 1 {name=l194 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1100 0 0 {name=MP2A4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 860 1070 0 1 {name=l195 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 1130 0 1 {name=l196 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 820 1100 0 0 {name=l197 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 860 1100 0 1 {name=l198 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1120 1100 0 0 {name=MP2X l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1140 1070 0 1 {name=l199 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 1140 1130 0 1 {name=l200 sig_type=std_logic lab=vbga}
-C {devices/lab_pin.sym} 1100 1100 0 0 {name=l201 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 1140 1100 0 1 {name=l202 sig_type=std_logic lab=t2}
-T {x2 drives the inverting side} 1100 1145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1100 0 0 {name=MP2Y l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1070 0 1 {name=l203 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 1420 1130 0 1 {name=l204 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1380 1100 0 0 {name=l205 sig_type=std_logic lab=y2}
-C {devices/lab_pin.sym} 1420 1100 0 1 {name=l206 sig_type=std_logic lab=t2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1100 0 0 {name=MN2O l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 1070 0 1 {name=l207 sig_type=std_logic lab=vbga}
-C {devices/lab_pin.sym} 1700 1130 0 1 {name=l208 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 1100 0 0 {name=l209 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1700 1100 0 1 {name=l210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 1100 0 0 {name=MN2M l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1980 1070 0 1 {name=l211 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1980 1130 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 1100 0 0 {name=l213 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1980 1100 0 1 {name=l214 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2240 1100 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2240 1070 0 0 {name=l215 sig_type=std_logic lab=x2}
-C {devices/lab_pin.sym} 2240 1130 0 0 {name=l216 sig_type=std_logic lab=vbga}
-T {600 fF, the filter on vbga adds its own zero} 2220 1145 0 0 0.15 0.15 {}
-T {wire loads} 0 1250 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1340 0 0 {name=cw_v1 m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 0 1310 0 0 {name=l217 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 280 1340 0 0 {name=cw_vd2 m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 280 1310 0 0 {name=l219 sig_type=std_logic lab=vd2}
-C {devices/lab_pin.sym} 280 1370 0 0 {name=l220 sig_type=std_logic lab=vss}
+T {cell 1 amplifier} 0 530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 620 0 0 {name=MP1A1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l98 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} -20 620 0 0 {name=l99 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {four pb units: the amplifier slews its load faster than the pair slews x1, else a kick leaves a limit cycle} -20 665 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 620 0 0 {name=MP1A2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 590 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 650 0 1 {name=l102 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 260 620 0 0 {name=l103 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 300 620 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 620 0 0 {name=MP1A3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 590 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 650 0 1 {name=l106 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 540 620 0 0 {name=l107 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 580 620 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 620 0 0 {name=MP1A4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 590 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 650 0 1 {name=l110 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 820 620 0 0 {name=l111 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 860 620 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 620 0 0 {name=MP1X l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 590 0 1 {name=l113 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1140 650 0 1 {name=l114 sig_type=std_logic lab=v1a}
+C {devices/lab_pin.sym} 1100 620 0 0 {name=l115 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1140 620 0 1 {name=l116 sig_type=std_logic lab=t1}
+T {x1 drives the inverting side} 1100 665 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 620 0 0 {name=MP1Y l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=l117 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=l118 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 1380 620 0 0 {name=l119 sig_type=std_logic lab=y1}
+C {devices/lab_pin.sym} 1420 620 0 1 {name=l120 sig_type=std_logic lab=t1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 620 0 0 {name=MN1O l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 590 0 1 {name=l121 sig_type=std_logic lab=v1a}
+C {devices/lab_pin.sym} 1700 650 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 620 0 0 {name=l123 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 1700 620 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 620 0 0 {name=MN1M l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 590 0 1 {name=l125 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 1980 650 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 620 0 0 {name=l127 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 1980 620 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2240 620 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 590 0 0 {name=l129 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 2240 650 0 0 {name=l130 sig_type=std_logic lab=v1a}
+T {1 pF across the amplifier splits the poles; the halves at twice the length load v1 four times more} 2220 665 0 0 0.15 0.15 {}
+T {cell 2 input pair} 0 770 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 860 0 0 {name=MP2I1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 890 0 1 {name=l132 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} -20 860 0 0 {name=l133 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 860 0 1 {name=l134 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 860 0 0 {name=MP2I2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 830 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 890 0 1 {name=l136 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 260 860 0 0 {name=l137 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 300 860 0 1 {name=l138 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 860 0 0 {name=M2A1 l=24u w=6.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 830 0 1 {name=l139 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 580 890 0 1 {name=l140 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 540 860 0 0 {name=l141 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 580 860 0 1 {name=l142 sig_type=std_logic lab=s2i}
+T {0.3 V overdrive at 27 C} 540 905 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 860 0 0 {name=M2A2 l=24u w=6.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 830 0 1 {name=l143 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 860 890 0 1 {name=l144 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 820 860 0 0 {name=l145 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 860 860 0 1 {name=l146 sig_type=std_logic lab=s2i}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 860 0 0 {name=M2B1 l=24u w=16.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 830 0 1 {name=l147 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 1140 890 0 1 {name=l148 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 1100 860 0 0 {name=l149 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 1140 860 0 1 {name=l150 sig_type=std_logic lab=s2i}
+T {wide enough to split the tail evenly, 0.16 V at -25 C} 1100 905 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 860 0 0 {name=M2B2 l=24u w=16.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l151 sig_type=std_logic lab=s2i}
+C {devices/lab_pin.sym} 1420 890 0 1 {name=l152 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 1380 860 0 0 {name=l153 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 1420 860 0 1 {name=l154 sig_type=std_logic lab=s2i}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 860 0 0 {name=MN2A l=28u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 830 0 1 {name=l155 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 1700 890 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 860 0 0 {name=l157 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 1700 860 0 1 {name=l158 sig_type=std_logic lab=vss}
+T {w/l 0.25 lowers the mirror gm and keeps da below 0.9 V at 125 C. At 14u/56u the mirror added noise and lagged Ib by 1.5 us} 1660 905 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 860 0 0 {name=MN2B l=28u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 830 0 1 {name=l159 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 1980 890 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 860 0 0 {name=l161 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 1980 860 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {da precharge} 0 1010 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MP2K l=5.7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l164 sig_type=std_logic lab=da_low}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l165 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l166 sig_type=std_logic lab=vdd}
+T {0.7 of a unit, below M2A's share of the tail} -20 1145 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 1100 0 0 {name=MN2K l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 1070 0 1 {name=l167 sig_type=std_logic lab=da_low}
+C {devices/lab_pin.sym} 300 1130 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 1100 0 0 {name=l169 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 300 1100 0 1 {name=l170 sig_type=std_logic lab=vss}
+T {same w/l as MN2A} 260 1145 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1100 0 0 {name=MP2H1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1070 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1130 0 1 {name=l172 sig_type=std_logic lab=da_feed}
+C {devices/lab_pin.sym} 540 1100 0 0 {name=l173 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 580 1100 0 1 {name=l174 sig_type=std_logic lab=vdd}
+T {da charges on M2A's share alone only once v1 is above vd2} 540 1145 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1100 0 0 {name=MP2H2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1070 0 1 {name=l175 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 1130 0 1 {name=l176 sig_type=std_logic lab=da_feed}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l177 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 860 1100 0 1 {name=l178 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1100 0 0 {name=MN2H l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1070 0 1 {name=l179 sig_type=std_logic lab=da_feed}
+C {devices/lab_pin.sym} 1140 1130 0 1 {name=l180 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 1100 1100 0 0 {name=l181 sig_type=std_logic lab=da_low}
+C {devices/lab_pin.sym} 1140 1100 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {cell 2 output pair} 0 1250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1340 0 0 {name=MP2O1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1310 0 1 {name=l183 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=l184 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} -20 1340 0 0 {name=l185 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 1340 0 1 {name=l186 sig_type=std_logic lab=vdd}
+T {four pb units feed 4 Ib} -20 1385 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 1340 0 0 {name=MP2O2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 1310 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 1370 0 1 {name=l188 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 260 1340 0 0 {name=l189 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 300 1340 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1340 0 0 {name=MP2O3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1310 0 1 {name=l191 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1370 0 1 {name=l192 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 540 1340 0 0 {name=l193 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 580 1340 0 1 {name=l194 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1340 0 0 {name=MP2O4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1310 0 1 {name=l195 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 1370 0 1 {name=l196 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 820 1340 0 0 {name=l197 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 860 1340 0 1 {name=l198 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 1340 0 0 {name=M2C1 l=24u w=1.82u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1310 0 1 {name=l199 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 1140 1370 0 1 {name=l200 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1100 1340 0 0 {name=l201 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 1140 1340 0 1 {name=l202 sig_type=std_logic lab=s2o}
+T {gain knob: M2C and M2D 2% narrower give 1% more total gain} 1100 1385 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1340 0 0 {name=M2C2 l=24u w=1.82u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1310 0 1 {name=l203 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 1420 1370 0 1 {name=l204 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1380 1340 0 0 {name=l205 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 1420 1340 0 1 {name=l206 sig_type=std_logic lab=s2o}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1340 0 0 {name=M2D1 l=24u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1310 0 1 {name=l207 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 1700 1370 0 1 {name=l208 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 1660 1340 0 0 {name=l209 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 1700 1340 0 1 {name=l210 sig_type=std_logic lab=s2o}
+T {sets g2 = 2.78, which puts vbg near 1.01 V at tt} 1660 1385 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 1340 0 0 {name=M2D2 l=24u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1310 0 1 {name=l211 sig_type=std_logic lab=s2o}
+C {devices/lab_pin.sym} 1980 1370 0 1 {name=l212 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 1940 1340 0 0 {name=l213 sig_type=std_logic lab=vbg}
+C {devices/lab_pin.sym} 1980 1340 0 1 {name=l214 sig_type=std_logic lab=s2o}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1340 0 0 {name=MN2S1 l=28u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1310 0 1 {name=l215 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2260 1370 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 1340 0 0 {name=l217 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 2260 1340 0 1 {name=l218 sig_type=std_logic lab=vss}
+T {two copies of MN2A set G = 2} 2220 1385 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 1340 0 0 {name=MN2S2 l=28u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 1310 0 1 {name=l219 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2540 1370 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2500 1340 0 0 {name=l221 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 2540 1340 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1340 0 0 {name=MN2D1 l=28u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1310 0 1 {name=l223 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 2820 1370 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2780 1340 0 0 {name=l225 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 2820 1340 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3080 1340 0 0 {name=MN2D2 l=28u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3100 1310 0 1 {name=l227 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 3100 1370 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 1340 0 0 {name=l229 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 3100 1340 0 1 {name=l230 sig_type=std_logic lab=vss}
+T {cell 2 amplifier} 0 1490 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1580 0 0 {name=MP2A1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1550 0 1 {name=l231 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1610 0 1 {name=l232 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} -20 1580 0 0 {name=l233 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 1580 0 1 {name=l234 sig_type=std_logic lab=vdd}
+T {four pb units: the amplifier slews its load faster than the pair slews x2, else a kick leaves a limit cycle} -20 1625 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 1580 0 0 {name=MP2A2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 300 1550 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 1610 0 1 {name=l236 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 260 1580 0 0 {name=l237 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 300 1580 0 1 {name=l238 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1580 0 0 {name=MP2A3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1550 0 1 {name=l239 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1610 0 1 {name=l240 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 540 1580 0 0 {name=l241 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 580 1580 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1580 0 0 {name=MP2A4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 1550 0 1 {name=l243 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 1610 0 1 {name=l244 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 820 1580 0 0 {name=l245 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 860 1580 0 1 {name=l246 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 1580 0 0 {name=MP2X l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1550 0 1 {name=l247 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1140 1610 0 1 {name=l248 sig_type=std_logic lab=vbga}
+C {devices/lab_pin.sym} 1100 1580 0 0 {name=l249 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1140 1580 0 1 {name=l250 sig_type=std_logic lab=t2}
+T {x2 drives the inverting side} 1100 1625 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1580 0 0 {name=MP2Y l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1550 0 1 {name=l251 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1420 1610 0 1 {name=l252 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 1380 1580 0 0 {name=l253 sig_type=std_logic lab=y2}
+C {devices/lab_pin.sym} 1420 1580 0 1 {name=l254 sig_type=std_logic lab=t2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1580 0 0 {name=MN2O l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1550 0 1 {name=l255 sig_type=std_logic lab=vbga}
+C {devices/lab_pin.sym} 1700 1610 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 1580 0 0 {name=l257 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 1700 1580 0 1 {name=l258 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 1580 0 0 {name=MN2M l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1550 0 1 {name=l259 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 1980 1610 0 1 {name=l260 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 1580 0 0 {name=l261 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 1980 1580 0 1 {name=l262 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2240 1580 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2240 1550 0 0 {name=l263 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2240 1610 0 0 {name=l264 sig_type=std_logic lab=vbga}
+T {600 fF, the filter on vbga adds its own zero} 2220 1625 0 0 0.15 0.15 {}
+T {wire loads} 0 1730 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 1820 0 0 {name=cw_v1 m=1 value=10f lvs_ignore=open}
+C {devices/lab_pin.sym} 0 1790 0 0 {name=l265 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 0 1850 0 0 {name=l266 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 280 1820 0 0 {name=cw_vd2 m=1 value=10f lvs_ignore=open}
+C {devices/lab_pin.sym} 280 1790 0 0 {name=l267 sig_type=std_logic lab=vd2}
+C {devices/lab_pin.sym} 280 1850 0 0 {name=l268 sig_type=std_logic lab=vss}

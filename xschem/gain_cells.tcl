@@ -21,6 +21,15 @@ nmos MN1S1 x1 nc vss vss 5u 50u 1 "w/l 0.1 for 0.4 V of overdrive: 1% of sink er
 nmos MN1S2 x1 nc vss vss 5u 50u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
+group "nc precharge"
+pmos MP1K nc_low pb vdd vdd 2u 5u 1 "0.8 of a unit: nc is pushed until it is within a fifth of Ib, also while Ib rises"
+nmos MN1K nc_low nc vss vss 1u 10u 1 "same w/l as MN1C"
+pmos MP1H1 nc_feed pb vdd vdd 2u 4u 1 "1000 um2 on nc would lag the tails by 2 us after the loop takes over, and v1 would fall below vd2"
+pmos MP1H2 nc_feed pb vdd vdd 2u 4u 1
+pmos MP1H3 nc_feed pb vdd vdd 2u 4u 1
+pmos MP1H4 nc_feed pb vdd vdd 2u 4u 1
+nmos MN1H nc_feed nc_low nc vss 1u 1u 1
+
 group "cell 1 amplifier"
 pmos MP1A1 t1 pb vdd vdd 2u 4u 1 "four pb units: the amplifier slews its load faster than the pair slews x1, else a kick leaves a limit cycle"
 pmos MP1A2 t1 pb vdd vdd 2u 4u 1
@@ -39,8 +48,15 @@ pmos M2A1 da vd2 s2i s2i 6.2u 24u 1 "0.3 V overdrive at 27 C"
 pmos M2A2 da vd2 s2i s2i 6.2u 24u 1
 pmos M2B1 db v1 s2i s2i 16.0u 24u 1 "wide enough to split the tail evenly, 0.16 V at -25 C"
 pmos M2B2 db v1 s2i s2i 16.0u 24u 1
-nmos MN2A da da vss vss 14u 56u 1 "w/l 0.25 lowers the mirror gm, da stays below 0.9 V at 125 C"
-nmos MN2B db db vss vss 14u 56u 1
+nmos MN2A da da vss vss 7u 28u 1 "w/l 0.25 lowers the mirror gm and keeps da below 0.9 V at 125 C. At 14u/56u the mirror added noise and lagged Ib by 1.5 us"
+nmos MN2B db db vss vss 7u 28u 1
+
+group "da precharge"
+pmos MP2K da_low pb vdd vdd 2u 5.7u 1 "0.7 of a unit, below M2A's share of the tail"
+nmos MN2K da_low da vss vss 2u 8u 1 "same w/l as MN2A"
+pmos MP2H1 da_feed pb vdd vdd 2u 4u 1 "da charges on M2A's share alone only once v1 is above vd2"
+pmos MP2H2 da_feed pb vdd vdd 2u 4u 1
+nmos MN2H da_feed da_low da vss 1u 1u 1
 
 group "cell 2 output pair"
 pmos MP2O1 s2o pb vdd vdd 2u 4u 1 "four pb units feed 4 Ib"
@@ -51,10 +67,10 @@ pmos M2C1 x2 vd2 s2o s2o 1.82u 24u 1 "gain knob: M2C and M2D 2% narrower give 1%
 pmos M2C2 x2 vd2 s2o s2o 1.82u 24u 1
 pmos M2D1 y2 vbg s2o s2o 5.6u 24u 1 "sets g2 = 2.78, which puts vbg near 1.01 V at tt"
 pmos M2D2 y2 vbg s2o s2o 5.6u 24u 1
-nmos MN2S1 x2 da vss vss 14u 56u 1 "two copies of MN2A set G = 2"
-nmos MN2S2 x2 da vss vss 14u 56u 1
-nmos MN2D1 y2 y2 vss vss 14u 56u 1
-nmos MN2D2 y2 y2 vss vss 14u 56u 1
+nmos MN2S1 x2 da vss vss 7u 28u 1 "two copies of MN2A set G = 2"
+nmos MN2S2 x2 da vss vss 7u 28u 1
+nmos MN2D1 y2 y2 vss vss 7u 28u 1
+nmos MN2D2 y2 y2 vss vss 7u 28u 1
 
 group "cell 2 amplifier"
 pmos MP2A1 t2 pb vdd vdd 2u 4u 1 "four pb units: the amplifier slews its load faster than the pair slews x2, else a kick leaves a limit cycle"

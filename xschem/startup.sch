@@ -7,7 +7,7 @@ E {}
 T {four long pmos in series set the 0.27 uA reference, flat over the corners} 0 -160 0 0 0.2 0.2 {}
 T {injection holds Ib near twice the reference until the leg takes over} 400 -160 0 0 0.2 0.2 {}
 T {MKP is half a pb unit: a release near 0.55 uA leaves the loop a smaller step to its running value} 400 -100 0 0 0.2 0.2 {}
-T {current into nb pulls d2 low, so the amplifier raises the leg meanwhile} 400 -130 0 0 0.2 0.2 {}
+T {the injection flows from pb into nb, where it pulls d2 low so that the amplifier raises the leg, and both pushes end together} 400 -130 0 0 0.2 0.2 {}
 T {weak nmos: stopped falls only once running is within 0.8 V of vdd} 1000 -160 0 0 0.2 0.2 {}
 T {two diodes: hold rises below about 2.4 V at tt, 2.6 V at slow_cold} 0 680 0 0 0.2 0.2 {}
 T {about Ib/8 into 0.87 pF gives about 7 us of delay at tt, past the overshoot of the filter and the low-power buffer} 1000 680 0 0 0.2 0.2 {}
@@ -60,13 +60,8 @@ C {devices/lab_pin.sym} 420 200 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MIP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l29 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l30 sig_type=std_logic lab=running}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l31 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MIN l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l34 sig_type=std_logic lab=running}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l35 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MSP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l38 sig_type=std_logic lab=running}
