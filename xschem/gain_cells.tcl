@@ -39,7 +39,7 @@ pmos MP1X v1a x1 t1 t1 4u 4u 1 "x1 drives the inverting side"
 pmos MP1Y m1 y1 t1 t1 4u 4u 1
 nmos MN1O v1a m1 vss vss 4u 8u 1
 nmos MN1M m1 m1 vss vss 4u 8u 1
-mim C1 x1 v1a 26e-6 26e-6 "1 pF across the amplifier splits the poles; the halves at twice the length load v1 four times more"
+mim C1 x1 v1a 30e-6 30e-6 "1.35 pF across the amplifier splits the poles. The halves at twice the length load v1 four times more, and the faster da of the smaller cell 2 mirror costs 4 degrees at 1 pF"
 
 group "cell 2 input pair"
 pmos MP2I1 s2i pb vdd vdd 2u 4u 1
