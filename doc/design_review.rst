@@ -114,3 +114,107 @@ Second reading of the plan
      - A configuration of kind analog is to run the binding rows on the extracted whole reference.
      - Not built yet, because it needs the layout (pending key extracted_config).
      - Not built; on the pending list.
+
+Review of the changes for the corners
+-------------------------------------
+
+The changes that closed the corners on the schematics (a smaller buffer input pair with a charge replica, more current in the PTAT branches, the amplifier's saturation, a defined start of the gain cells and good from a headroom replica) were reviewed before they were built, by a reader who had only the specification, the plan and the proposed changes. Its five findings came from arithmetic on the plan's figures and from small ngspice runs of single kit devices, not from the whole circuit. Cases 15 to 19 are those findings, and the changes were built with the fixes given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 10 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 15
+     - good from a replica of cell 2's output headroom, made 0.2 V tighter than the real one, would never rise at 3.0 V and 125 C: with the plan's 0.5 V of headroom the replica sits at 0.30 V and carries 96.4 to 96.7% of its current, below the 32/33 that its comparison needs.
+     - Blocks start-up and good at the 3.0 V hot crossings.
+     - None needed in this circuit. vref is within 1% from about 2.65 V of vdd at 125 C, not the 2.98 V that the plan assumed, so the replica (33/32 pb unit, 1.6/12 um follower on vbg) releases at 2.76 to 2.85 V.
+     - startup_slow bench at every corner, row good_valid_slow_ramp; the same bench at fast_hot with vdd at 3.0 V, and with ss at 125 C and 3.0 V (doc/crossings.rst).
+     - RESULT15
+   * - 16
+     - A larger c_filt slows the start-up: with 7 pF, vfilt reaches 1% at slow_cold only at 18.8 us if the bypass stays closed, and at 23.5 us if it opens when vbg settles.
+     - Blocks startup at slow_cold.
+     - The bypass is three times the filter device's width, so vfilt follows vbg with a quarter of the filter time constant while it is closed, and the release stays on the delay after the loop and the headroom replica.
+     - startup bench at every corner, row startup; it also prints release_us.
+     - RESULT16
+   * - 17
+     - The proposed noise budget of 340 uV was not backed: the first-cut NMOS mirror runs at 0.22 V of overdrive, not 0.4 V, so the proposed mirror raised its gm, and the pair and mirror alone stay near 276 uV within M1's headroom at 125 C.
+     - Risks noise.
+     - The noise was sized from a per-device .noise split: pair at 3 uA a side, mirror 30/20 um at the old density (a 14/40 mirror stopped good at slow_cold), cell 1's sinks and nc diode at 0.4 V of overdrive, loop compensation of 3.75 pF, c_filt of seven plates (8.8 pF).
+     - noise bench at tt, row noise; the bench also reaches its operating point at slow_cold and fast_hot.
+     - RESULT17
+   * - 18
+     - A smaller MA pair gains only 0.04 to 0.12 V, so MA2 stays at the saturation edge at 125 C. The cause is ao, one VGS of the 1/20 um legs.
+     - Risks pm_bias, tc and line at fast_hot.
+     - 2/20 um legs lower ao by about 0.27 V; 16/4 um inputs on six pb units and 3.75 pF keep 7.9 dB of gain margin.
+     - gain bench in the configuration of the schematics, row saturation_margin; pm_bias bench at every corner, row pm_bias.
+     - RESULT18
+   * - 19
+     - A charge target of 7 fC does not fit a 7 pF filter: at slow_cold it takes 2.04 us to recover. A replica fed only from the switched current idles at zero in low-power mode and leaves up to 6.3 fC, and a full-size replica costs about 90 uA in fast mode.
+     - Risks switch_time and idd_fast.
+     - The target is 5.8 fC. The replica (16/0.4 um) carries a tenth of the whole tail in both modes at the pair's density, and 80 fF returns the charge, the fold nodes' Cgd included; it costs 18 uA in fast mode and 1 uA in low power.
+     - mode bench at every corner, row switch_time; the bench prints the charge at each toggle for long and short dwells (charge_fc).
+     - RESULT19
+
+Findings while closing the corners
+----------------------------------
+
+These came from benches that saved more nodes than the rows need, from .noise splits and from the extracted core, while the corners were being closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 10 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 20
+     - On the 10 us ramp Ib ran by about 11 us, but vbg fell back to about 30 mV and rose only at 13.5 to 14 us: cell 1's sinks lagged its tails when the loop took over, v1 fell below vd2 and cell 2's input mirror (da) emptied.
+     - Blocks startup.
+     - Run detector at half a pb unit (smaller Ib step), a wider bypass, and the changes of the gain cells listed in doc/notes.rst, Start-up at slow_cold.
+     - startup bench at every corner, row startup (and startup_drawn in the drawn core's configuration).
+     - RESULT20
+   * - 21
+     - A mode change drew about 0.1 pC from c_filt through the filter resistance, and a capacitor driven from fast_hvb cancelled it at tt only.
+     - Blocks switch_time.
+     - As case 19.
+     - mode bench, row switch_time and its charge prints.
+     - RESULT21
+   * - 22
+     - On the 1 ms ramp at fast_hot good rose with vref 14.6% away, because the PTAT loop runs and vbg passes its sense long before the core regulates.
+     - Blocks good_valid_slow_ramp.
+     - As case 15.
+     - startup_slow bench at every corner, row good_valid_slow_ramp.
+     - RESULT22
+   * - 23
+     - The noise split showed 490 of 624 uV from the PTAT pair and mirror and most of the rest from cell 1's nc branch and the pb units' flicker noise.
+     - Blocks noise.
+     - As case 17.
+     - noise bench at tt, row noise.
+     - RESULT23
+   * - 24
+     - Benches read devices by name (the gain bench's overdrives and margins, kick_lp's buffer currents, the Ib probe on Q2's first unit), and extraction renumbers devices.
+     - Stops every bench once a block is drawn.
+     - Ib is read from vd2 against a lone bench unit at the nominal current. The gain bench and its rows run in a configuration of the schematics (signoff/schematic.toml), and kick_lp reads only node voltages and supply currents.
+     - Every bench of signoff/gelref.toml on the extracted core; signoff/schematic.toml for the gain bench.
+     - RESULT24
+   * - 25
+     - Gain-cell halves of half the width, as first drawn, lowered vref by 30 mV on the extracted core, and the same halves in the schematic tilted the box coefficient to 103 ppm/C once the gain was restored.
+     - Blocks vref_typical and risks tc.
+     - Halves at the whole device's width and twice its length, in the schematic as drawn; C1 at 1 pF for cell 1's phase margin.
+     - main and tc benches on the extracted core, rows vref_typical and tc; pm_gain and the drawn core's cells_pm.
+     - RESULT25
+   * - 26
+     - Tracks in alphabetical order put byp and bypb beside vbg and vfilt in the drawn start-up and filter, and their coupling made the extracted start-up cycle.
+     - Blocks startup and good_valid on the extracted core.
+     - Each leaf's script orders its tracks with the supplies between switching and quiet nets.
+     - startup bench on the extracted core, rows startup and good_valid.
+     - RESULT26
