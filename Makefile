@@ -51,7 +51,8 @@ doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: netlists layout
-	tclsh scripts/crossings.tcl
+	tclsh scripts/crossings.tcl "npn filter pm_bias cells pm_buffer" & tclsh scripts/crossings.tcl "startup kick_fast kick_lp dcop"; wait
+	tclsh scripts/crossings.tcl "startup_fast_ramp dip" "tt slow_cold fast_hot" & tclsh scripts/crossings.tcl startup_slow "ff_hot_low ss_hot_low"; wait
 
 main: netlists layout
 	signoff sim signoff/gelref.toml main --corner tt

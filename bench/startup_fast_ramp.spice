@@ -1,0 +1,17 @@
+gelref startup_fast_ramp: 1 us supply ramp in low-power mode
+.include $ROOT/bench/harness.spice
+
+vsup supply 0 pwl(0 0 1u {vdd})
+rsup supply vdd 1
+vfast fast_drive 0 0
+
+.save v(vref) v(good) v(ib_probe)
+.control
+set num_threads=1
+tran 10n 40u
+let ib = v(ib_probe)
+let ib_end = ib[length(ib)-1]
+echo "ib_ua = $&ib_end"
+wrdata startup.txt v(vref) v(good)
+.endc
+.end
