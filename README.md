@@ -2,9 +2,9 @@
 
 gelref is the voltage reference of a 10-bit SAR ADC on IHP SG13G2. A resistorless bandgap core adds a scaled PTAT voltage to the forward voltage of npn13G2 diodes, a MOS-C filter removes the core's noise above about 100 kHz, and a unity-gain buffer with a fast and a low-power bias drives the ADC's capacitive DAC from 10 pF of on-chip decoupling. In fast mode vref returns within 0.5 mV of its value 100 ns after a DAC kick, and in low-power mode within 1 us.
 
-The core has no resistor. A self-biased PTAT loop with a five-transistor amplifier sets 1 uA through npn13G2 diodes in a 1:8 common-centroid array (16 instances of Nx=1 against 16 of Nx=8), and two square-root gain cells scale ΔVD = VT ln 8 by g1 g2 = sqrt(A G) and add it to VD2. Every MOS device is sg13_hv, every capacitor cap_cmim.
+The core has no resistor. A self-biased PTAT loop with a five-transistor amplifier sets 1 uA through npn13G2 diodes in a 1:8 common-centroid array (128 single-emitter units of Q1 around the 16 of Q2 in a 12 by 12 array with a ring of dummies), and two square-root gain cells scale ΔVD = VT ln 8 by g1 g2 = sqrt(A G) and add it to VD2. Every MOS device is sg13_hv, every capacitor cap_cmim.
 
-This is a first cut on schematics with estimated wire loads. No block is drawn yet, and the mode controller, the model and the datasheet are not written; signoff/pending lists what is missing or not met.
+The core's five leaves (npn_array, ptat_loop, startup, gain_cells, filter) are drawn in Magic and extracted, and every row of the sign-off simulates them as extracted. The buffer, the level shifter and c_dec are still schematics with estimated wire loads, and the mode controller, the model and the datasheet are not written. signoff/pending lists what is missing or not met.
 
 ## Block diagram
 
@@ -79,7 +79,7 @@ vref sits near 1.01 V, not the 1.2 V of a silicon bandgap, because the npn13G2 m
 
 ## Set-up
 
-On a fresh machine with the tool image (ngspice, xschem, signoff and the ihp-sg13g2 PDK under PDK_ROOT):
+On a fresh machine with the tool image (ngspice, xschem, Magic, Netgen, KLayout, signoff and the ihp-sg13g2 PDK under PDK_ROOT):
 
 ```
 apt-get install -y tcl tcllib make rsync && make main     # the main bench at tt; prints vref_v
@@ -90,7 +90,27 @@ apt-get install -y tcl tcllib make rsync && make test     # tcltest suite, then 
 
 ## Sign-off
 
-The project needs `signoff`, which judges every row of signoff/gelref.toml at the tt, slow_cold and fast_hot corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints. `signoff sim signoff/gelref.toml BENCH --corner tt` runs one bench at one corner while designing.
+The project needs `signoff`, which judges every row at the tt, slow_cold and fast_hot corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints. `signoff sim signoff/gelref.toml BENCH --corner tt` runs one bench at one corner while designing. There are three configurations:
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/gelref.toml | models | every row of the specification and the project's own rows, on the whole reference with the core's five leaves extracted from their layout |
+| signoff/core.toml | analog | DRC (zero errors in the kit's decks), LVS and extraction of the five drawn leaves, one row on each leaf from a bench of its own, and the planted layout fault |
+| signoff/schematic.toml | models | the rows read from devices by name (gain-cell overdrives and saturation margins), on the schematics, because extraction renumbers devices |
+
+signoff's drc runs the kit's main and extra KLayout decks, whose reports hold the latch-up rule LU.b and the Metal1 to Metal5 wide-line spacing rules. The project writes no check of its own for these rules, because it writes no check that the sign-off makes, and signoff/pending keeps that item (layout_rule_script) open with this reason.
+
+## Layout
+
+Each drawn leaf has a short Magic Tcl script in layout/, run by `make layout`, which writes its GDS into build/. The npn array is drawn unit by unit from the kit's fixed npn13G2 cell. The other four leaves take their sizes and nets from their LVS netlists and place the kit's generated devices in rows, with each pair split into halves placed ABBA between dummies, the mirrors and tails interdigitated, and the switching nets kept apart from vbg and vfilt by the supply tracks. `make pictures` draws doc/layout_CELL.png from the GDS.
+
+| leaf | area (um2) | picture |
+|---|---|---|
+| npn_array | AREA_npn_array | doc/layout_npn_array.png |
+| ptat_loop | AREA_ptat_loop | doc/layout_ptat_loop.png |
+| startup | AREA_startup | doc/layout_startup.png |
+| gain_cells | AREA_gain_cells | doc/layout_gain_cells.png |
+| filter | AREA_filter | doc/layout_filter.png |
 
 ## Layout of the repository
 
@@ -98,8 +118,10 @@ The project needs `signoff`, which judges every row of signoff/gelref.toml at th
 |---|---|
 | xschem/ | leaf schematics; gain_cells, buffer, level_shifter and npn_array are typed out by a Tcl script beside each |
 | netlist/ | core.spice and gelref.spice, the levels above the leaves |
+| layout/ | Magic Tcl scripts of the drawn leaves |
 | bench/ | one ngspice deck per bench |
-| scripts/ | measurement procedures in Tcl |
-| tests/ | tcltest files |
-| signoff/ | the configuration, the copied lock and the pending list |
-| doc/ | design review table and design notes |
+| scripts/ | measurement procedures and the crossings run in Tcl, the layout pictures in Python |
+| tests/ | tcltest files and the planted faults |
+| signoff/ | the configurations, the copied lock and the pending list |
+| crossings/ | the configuration of the crossings run (make crossings), outside CI |
+| doc/ | design review, design notes, crossings and layout pictures |
