@@ -368,10 +368,3 @@ C {sg13g2_pr/cap_cmim.sym} 2240 1580 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6
 C {devices/lab_pin.sym} 2240 1550 0 0 {name=l263 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 2240 1610 0 0 {name=l264 sig_type=std_logic lab=vbga}
 T {600 fF, the filter on vbga adds its own zero} 2220 1625 0 0 0.15 0.15 {}
-T {wire loads} 0 1730 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1820 0 0 {name=cw_v1 m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 0 1790 0 0 {name=l265 sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 0 1850 0 0 {name=l266 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 280 1820 0 0 {name=cw_vd2 m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 280 1790 0 0 {name=l267 sig_type=std_logic lab=vd2}
-C {devices/lab_pin.sym} 280 1850 0 0 {name=l268 sig_type=std_logic lab=vss}

@@ -83,8 +83,5 @@ nmos MN2O vbga m2 vss vss 4u 8u 1
 nmos MN2M m2 m2 vss vss 4u 8u 1
 mim C2 x2 vbga 20e-6 20e-6 "600 fF, the filter on vbga adds its own zero"
 
-group "wire loads"
-wire_load cw_v1 v1 10f
-wire_load cw_vd2 vd2 10f
 
 schematic::end
