@@ -83,5 +83,4 @@ nmos MN2O vbga m2 vss vss 4u 8u 1
 nmos MN2M m2 m2 vss vss 4u 8u 1
 mim C2 x2 vbga 20e-6 20e-6 "600 fF, the filter on vbga adds its own zero"
 
-
 schematic::end
