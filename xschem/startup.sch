@@ -10,7 +10,7 @@ T {MKP is half a pb unit: a release near 0.55 uA leaves the loop a smaller step 
 T {the injection flows from pb into nb, where it pulls d2 low so that the amplifier raises the leg, and both pushes end together} 400 -130 0 0 0.2 0.2 {}
 T {weak nmos: stopped falls only once running is within 0.8 V of vdd} 1000 -160 0 0 0.2 0.2 {}
 T {two diodes: hold rises below about 2.4 V at tt, 2.6 V at slow_cold} 0 680 0 0 0.2 0.2 {}
-T {about Ib/8 into 0.87 pF gives about 7 us of delay at tt, past the overshoot of the filter and the low-power buffer} 1000 680 0 0 0.2 0.2 {}
+T {a third of the reference current charges the 0.87 pF, about 10 us at every corner. A pb copy shortened it at 125 C, where good rose 3 % short of vref after a supply dip} 1000 680 0 0 0.2 0.2 {}
 T {long first inverter limits the crowbar current on the slow ramp} 1400 680 0 0 0.2 0.2 {}
 T {headroom replica: a pb unit widened by 33/32 into a follower on vbg, against one Ib from nb; MHK at 32 um2 keeps the gate load on nb small} 2200 -160 0 0 0.2 0.2 {}
 T {MHF at 1.6u/12u sits about 0.2 V above cell 2's output pair source, so head_ok rises once the unit carries 32/33 of its current} 2200 -130 0 0 0.2 0.2 {}
@@ -102,9 +102,9 @@ C {devices/lab_pin.sym} 820 570 0 1 {name=l65 sig_type=std_logic lab=hold_tail}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l66 sig_type=std_logic lab=vdd_sense}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MD l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MD l=9u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l70 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l70 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l71 sig_type=std_logic lab=delay}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MDR1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -190,3 +190,13 @@ C {devices/lab_pin.sym} 1220 770 0 1 {name=lMDR3d sig_type=std_logic lab=delay}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=lMDR3g sig_type=std_logic lab=head_low}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=lMDR3s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=lMDR3b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MDM l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l116 sig_type=std_logic lab=dref}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l117 sig_type=std_logic lab=dref}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l118 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MDN l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l119 sig_type=std_logic lab=dref}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l120 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l122 sig_type=std_logic lab=vss}
