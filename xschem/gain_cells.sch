@@ -98,12 +98,12 @@ C {devices/lab_pin.sym} 3900 140 0 0 {name=l67 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 3940 140 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C} 3900 185 0 0 0.15 0.15 {}
 T {nc precharge} 0 290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP1K l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP1K l=5.7u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l70 sig_type=std_logic lab=nc_low}
 C {devices/lab_pin.sym} -20 380 0 0 {name=l71 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {0.8 of a unit: nc is pushed until it is within a fifth of Ib, also while Ib rises} -20 425 0 0 0.15 0.15 {}
+T {0.7 of a unit: nc is pushed until it is within a third of Ib, also while Ib rises} -20 425 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 380 0 0 {name=MN1K l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 350 0 1 {name=l73 sig_type=std_logic lab=nc_low}
 C {devices/lab_pin.sym} 300 410 0 1 {name=l74 sig_type=std_logic lab=vss}

@@ -22,7 +22,7 @@ nmos MN1S2 x1 nc vss vss 5u 50u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
 group "nc precharge"
-pmos MP1K nc_low pb vdd vdd 2u 5u 1 "0.8 of a unit: nc is pushed until it is within a fifth of Ib, also while Ib rises"
+pmos MP1K nc_low pb vdd vdd 2u 5.7u 1 "0.7 of a unit: nc is pushed until it is within a third of Ib, also while Ib rises"
 nmos MN1K nc_low nc vss vss 1u 10u 1 "same w/l as MN1C"
 pmos MP1H1 nc_feed pb vdd vdd 2u 4u 1 "1000 um2 on nc would lag the tails by 2 us after the loop takes over, and v1 would fall below vd2"
 pmos MP1H2 nc_feed pb vdd vdd 2u 4u 1
