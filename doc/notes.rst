@@ -49,6 +49,8 @@ At tt, good first rose while vref was still 8% away from its final value. The re
 
 good now also waits for a replica of cell 2's output pair source. A pb unit widened by 33/32 feeds a PMOS follower on vbg (1.6/12 um, its well on its source), which must carry one Ib copied from nb (4/8 um). Until it does, the delay node is held at zero, so good and the bypass release wait, and good falls when the headroom is lost. The follower's width sets the margin: 1.6 um releases at 2.86 V of vdd on the 1 ms ramp at fast_hot, where vref is within 1% from 2.65 V, and 1.0 um released only at 3.12 V. The review of this change expected vref within 1% only above 2.98 V at 125 C, which would have left no room for a 0.2 V margin at 3.0 V, but this circuit regulates from about 2.65 V. On the schematics of the earlier core good rose at 2.68 to 2.85 V on the 1 ms ramp with at most 0.57% of error, and at 3.0 V and 125 C it rose with ff (0.34%) and with ss (0.28%, scratch deck).
 
+After a dip of vdd to 1.5 V for 10 us at fast_hot, good first came back 6.3 us after the supply, with vref still 3.2% away, because its delay was charged from pb and shrank to about 8 us at 125 C. The delay is now charged from a copy of the start-up's reference, which gives 10 to 12 us at every corner, and in a scratch bench good came back 14 to 22 us after the supply with vref within 0.6%. good still waits on a fixed delay rather than on vref, so the margin at fast_hot is about 2 us.
+
 Bypass charge
 -------------
 
@@ -60,6 +62,8 @@ Start-up at slow_cold
 At slow_cold the first start-up took 20.9 us. Probes on vbg, vfilt and Ib during the 10 us ramp showed the same sequence at every corner. The injection held the run detector's pb copy at only 0.1 to 0.25 uA while vdd ramped, and the loop took over near 10 to 11 us with a step of Ib to 2.5 to 4 uA. Cell 1's sinks lagged its tails during that step, so v1 fell below vd2, M2B took cell 2's whole input tail and da (2400 um2 of gate) discharged. vbg stayed near 0 V for about 2 us while da recharged, and then overshot to 1.27 to 1.39 V at slow_cold.
 
 The run detector now compares half a pb unit with its reference, so the injection holds Ib near 0.55 uA and the step at the take-over falls from 4.0 to 2.4 uA at slow_cold. The bypass is three times the filter device's width (1.5/25 um, with its dummies scaled), so vfilt follows vbg with a quarter of the filter time constant while the filter is bypassed. Clamps on the cells' amplifier outputs did not help, because v1 regulates only 0.12 to 0.15 V above vd2 and a clamp strong enough to protect da leaks while the cell regulates. On the schematics of the earlier core this gave 18.5, 19.5 and 18.9 us at tt, slow_cold and fast_hot. The noise changes (larger PTAT loop, 3.75 pF compensation, larger filter and mirrors) lengthened the dip of the cells to 22.4 to 23.9 us on the schematics.
+
+On the extracted core the start-up then took 23.5 us at tt. The injection MIP now takes its current from pb into nb, in place of the separate push MIN, so the push that makes the PTAT amplifier raise its legs ends with the injection and ao no longer winds past its running value. Before, that gave Ib an overshoot of 1.7 to 2 times at the take-over, which cost about 5 us at the loop's 90 kHz crossover. Cell 1's sinks (nc) and cell 2's input mirror (da) are precharged from pb units through a switch that opens when a sense device of the diode's w/l carries 0.7 of a unit, so both nodes follow Ib while it rises and v1 no longer falls below vd2. A sense at a quarter of the current, to save 1.1 uA, left a precharge on at slow_cold (vref 1.034 V), and one at 0.8 of a unit came within 10% of it at fast_hot, so 0.7 was kept. Cell 2's mirror went from 14/56 to 7/28 um, which removes the lag of da and lowers the noise, and C1 went to 1.35 pF to recover the 4 to 6 degrees that the faster da took from cell 1's loop. The extracted core then started in 18.2, 18.1 and 18.7 us at tt, slow_cold and fast_hot in single runs of the startup bench. What remains above 17 us is the approach of Ib after the take-over, with the loop's 1.8 us time constant, and the charge of c_filt, which cell 2's amplifier slews at about 0.4 V/us at slow_cold.
 
 Mode switch disturbance
 -----------------------
