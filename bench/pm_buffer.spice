@@ -29,9 +29,9 @@ xground kick vdd 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 xconnect vout 0 kick 0 sg13_hv_nmos w=20u l=0.45u ng=4
 
 * .op alone does not find the running state; node sets start it there, and gmin = 1e-10
-* with 10 GOhm from every node to ground lets it converge; 5 GOhm stopped converging at tt
+* with 20 GOhm from every node to ground lets it converge; 5 and 10 GOhm stopped converging at tt
 * once the start-up took its present form
-.option gmin=1e-10 rshunt=1e10
+.option gmin=1e-10 rshunt=2e10
 .nodeset v(xcore.pb)={vdd-1.03} v(xcore.nb)=0.77 v(pamp)=1.27
 .nodeset v(v1)=0.75 v(vbg)=1.02 v(vfilt)=1.02 v(vout)=1.02 v(vinn)=1.02
 .nodeset v(xcore.xgain.nc)=0.77 v(xcore.xgain.x1)=0.77 v(xcore.xgain.x2)=0.77
