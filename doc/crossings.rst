@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with the core's five leaves extracted from their layout and the buffer and level shifter as schematics. The design was that of commit 1cec2d8 (the pm_buffer cases were run again after commit 6b5a1c1, which changed only that bench's leaks). The corners are in crossings/gelref.toml, and `make crossings` runs every case below with scripts/crossings.tcl, which writes each command and the lines it printed into build/crossings/. Each case was run as
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with the core's five leaves extracted from their layout and the buffer and level shifter as schematics. The design was that of commit 1cec2d8. The pm_buffer cases were run again with the bench of commit 042382f (10 GOhm leaks and node sets for the start-up's new nodes), except at ff_cold_high, whose figure is from the first run. The start-up changed after this run (the delay of good and the nc sense of commit 3d7ffde), so the start-up cases below are those of 1cec2d8, and the rows that keep them in signoff/gelref.toml carry the present figures. The corners are in crossings/gelref.toml, and `make crossings` runs every case below with scripts/crossings.tcl, which writes each command and the lines it printed into build/crossings/. Each case was run as
 
 ::
 
@@ -77,12 +77,12 @@ Blocks
      - 74.0
      - 77.2
      - 74.7
-   * - pm_buffer fast / low power, deg (buffer)
-     - PMB_FHL
-     - PMB_SHL
+   * - pm_buffer fast / low power, deg (buffer); a failed operating point stands in signoff/pending
+     - 77.8 / 84.2
+     - did not converge
      - 77.3 / 84.3
-     - PMB_FPW
-     - PMB_SPB
+     - did not converge
+     - did not converge
    * - startup t_start_us (startup)
      - 21.1 (missed)
      - 19.5
@@ -161,4 +161,4 @@ The 1 us ramp (bench startup_fast_ramp) and the dip of vdd to 1.5 V for 10 us at
      - 2.7
      - 5.1
 
-On the 1 us ramp good rises for about 0.1 us near 0.35 us, while vdd passes 1.15 V and the start-up's inverter chain is still below its thresholds: the last inverter's PMOS lifts good_hv to 0.66 V before byp, which drives the bypass gate, has risen. good falls and vdd keeps it low afterwards, but the row good_valid_fast_ramp takes the glitch as a 99.6% error at tt and slow_cold. During the dip good falls, and vref is within 1% 8.6 to 13.5 us after the supply returns. good stays high for a short time after vdd starts to fall, which gives the 2.7 to 3.7% at tt and slow_cold, and at fast_hot it returns 0.8 us before vref is within 1%. These cases are kept as the rows good_valid_fast_ramp, startup_fast_ramp, dip_recovery, dip_good_falls and good_valid_dip, and the missed ones stand in signoff/pending.
+On the 1 us ramp good rises for about 0.1 us near 0.35 us, while vdd passes 1.15 V and the start-up's inverter chain is still below its thresholds: the last inverter's PMOS lifts good_hv to 0.66 V before byp, which drives the bypass gate, has risen. good falls and vdd keeps it low afterwards, but the row good_valid_fast_ramp takes the glitch as a 99.6% error at tt and slow_cold. During the dip good falls, and vref is within 1% 8.6 to 13.5 us after the supply returns. good stays high for a short time after vdd starts to fall, which gives the 2.7 to 3.7% at tt and slow_cold, and at fast_hot it returns 0.8 us before vref is within 1%. These cases are kept as the rows good_valid_fast_ramp, startup_fast_ramp, dip_recovery, dip_good_falls and good_valid_dip, and the missed ones stand in signoff/pending. In the sign-off run of commit fea2a72 the 1 us ramp gave 99.6% at every corner, fast_hot included, and the dip 3.6, 2.7 and 5.0% while good is high.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Findings 1 to 9 are those recorded in "Design review of the gelref plan", and cases 10 to 14 come from a second reading of the plan. Both were found by reading and arithmetic, without simulation, and the plan was changed for each without easing any limit of the specification. The tables give the failing case, its severity, the fix, the test or run in this project that covers it, and its present result from the sign-off run of .ci/run on 2026-12-25 (commit 8611869) on the schematics. Open items stand in signoff/pending under the keys named below.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Findings 1 to 9 are those recorded in "Design review of the gelref plan", and cases 10 to 14 come from a second reading of the plan. Both were found by reading and arithmetic, without simulation, and the plan was changed for each without easing any limit of the specification. The tables give the failing case, its severity, the fix, the test or run in this project that covers it, and its present result from the sign-off run of .ci/run on a clean clone of commit fea2a72 on 2026-12-25, with the core's five leaves extracted and the buffer and level shifter as schematics. Open items stand in signoff/pending under the keys named below.
 
 Findings of the review
 ----------------------
@@ -21,13 +21,13 @@ Findings of the review
      - Blocks noise and startup.
      - The noise pole is moved outside the loops. A long triode HV NMOS and c_filt filter vbg ahead of the buffer, and the start-up bypasses the filter until the core has settled. Cell 2 keeps only its compensation capacitor.
      - noise bench, row noise at tt. startup bench at every corner, row startup. pm_gain bench at every corner, row pm_gain.
-     - noise 624 uV at tt, missed (pending). startup 17.2, 20.9 and 18.4 us at tt, slow_cold and fast_hot, missed at slow_cold (pending). pm_gain 73 to 78 deg, met.
+     - noise 343 uV at tt, met. startup 18.2 to 18.7 us, met. pm_gain 53.9 to 66.4 deg, met.
    * - 2
      - The kit's model gives each npn13G2 instance a 10% sigma of area, whatever its Nx. A single Q2 instance then contributes 2.6 mV, or about 21 mV at vref after a gain of 8 to 9, which breaks the 20 mV sigma row on the diodes alone.
      - Blocks vref_sigma.
      - Q2 is built from 16 instances of Nx=1 and Q1 from 16 instances of Nx=8 in one common-centroid array (about 8.6 mV at vref). The offset budget now includes the NMOS mirror of the PTAT loop and counts the output side of cell 1 with the factor g2.
      - dcop bench, 40 samples, row vref_sigma. npn bench, 40 samples, rows npn_vd2_sigma and npn_dvd_sigma.
-     - vref_sigma 16.4 mV at tt, met. npn_vd2_sigma 0.71 mV and npn_dvd_sigma 0.91 mV at tt, met.
+     - vref_sigma 16.0 mV at tt, met. npn_vd2_sigma 0.67 mV and npn_dvd_sigma 0.76 mV at tt, met (Q1 is now 128 units of Nx=1 in a 12 by 12 array).
    * - 3
      - Nothing defined the common mode of the PTAT pair's drains. The amplifier set only d1 - d2 and both sinks were mirror outputs, so the drains settled where channel-length modulation balanced the tail current. That point moves by about 0.6 V over the supply range and can take M1/M2 out of saturation. The output pair of each gain cell had the same structure.
      - Risks line, tc and vref.
@@ -39,37 +39,37 @@ Findings of the review
      - Risks tc and headroom.
      - m is about 1.45, which leaves M2 with 0.22 V of overdrive at -25 C. Each gain device holds at least 0.15 V at -25 C and at most 1.3 V at 125 C, and the expression for Ib is corrected. A third gain cell is the fallback.
      - gain bench at every corner, rows gain_overdrive_min/max (g1 and g2 are printed as well). tc bench at every corner, row tc.
-     - gain_overdrive_min 0.160 V, gain_overdrive_max 1.278 V, met at every corner. tc 13.4 to 36.3 ppm/C, met.
+     - gain_overdrive_min 0.158 V, gain_overdrive_max 1.281 V, met at every corner (signoff/schematic.toml). tc 20.6 to 45.9 ppm/C, met.
    * - 5
      - ready was a count started when reset was released. On a 1 ms supply ramp, or when vdd dips to 1.5 V, ready rose or stayed high while vref was far from its final value.
      - Risks main and misleads the ADC.
      - The start-up raises good, shifted down to vddd, once the loop runs and the filter has been released. The mode controller synchronises good, counts POWERUP_CYCLES from it and drops ready as soon as good falls.
-     - startup bench, row good_valid, and startup_slow bench, row good_valid_slow_ramp. The controller is not built (pending key mode_control), and the dip to 1.5 V has not been run (pending key crossings).
-     - good_valid 0.02 to 0.13%, met. good_valid_slow_ramp 14.6% at fast_hot, missed (pending).
+     - startup bench, row good_valid, startup_slow bench, row good_valid_slow_ramp, and dip bench, rows dip_recovery, dip_good_falls and good_valid_dip. The controller is not built (pending key mode_control).
+     - good_valid 0.18 to 0.53%, met. good_valid_slow_ramp 0.09 to 0.44%, met. After the dip vref is within 0.15% 20 us after the supply returns, met, but good_valid_dip is missed (2.7 to 5.0%, pending).
    * - 6
      - The fast legs of the buffer (about 250 unit devices) were switched at their gates. When they joined, they pulled the shared bias line down to about 0.04 V, both modes were off for about 1.3 us while the line recharged, and vref drifted. No bench toggled fast, so SWITCH_CYCLES had no source.
      - Risks main and the controller.
      - The mode switch steers the leg currents at their drains or cascodes, and the bias comes through two mirror stages. A mode bench toggles fast in both directions at every corner and then applies a kick, and SWITCH_CYCLES is taken from it.
      - mode bench at every corner, rows switch_time and mode_kick.
-     - switch_time 1185 ns at tt, 4428 and 4139 ns at slow_cold and fast_hot, missed (pending). mode_kick 475 to 629 ns, met.
+     - switch_time 352 to 409 ns, met. mode_kick 449 to 627 ns, met.
    * - 7
      - Settling was budgeted for a single pole. At 60 degrees of phase margin, reaching 0.5 mV takes 7.3 time constants, or 110 ns in fast mode with a 15 ns time constant. Because gm follows mobility, the time constant is 17% longer at 125 C.
      - Risks settle_fast and settle_lp.
      - The buffer is designed for 70 degrees of phase margin at 10 pF and at 11 pF, with time constants of 12 ns in fast mode and 110 ns in low-power mode at tt.
-     - kick_fast and kick_lp benches at every corner, rows settle_fast and settle_lp. pm_buffer bench at 10 and 11 pF, rows pm_buffer_fast and pm_buffer_lp. The slow, hot, 3.0 V crossing has not been run (pending key crossings).
-     - settle_fast 50 to 67 ns and settle_lp 475 to 632 ns, met. pm_buffer 79 to 86 deg, met, but on a stand-in bias (pending key pm_buffer_bias).
+     - kick_fast and kick_lp benches at every corner, rows settle_fast and settle_lp. pm_buffer bench at 10 and 11 pF on the core's own bias, rows pm_buffer_fast and pm_buffer_lp. The slow, hot, 3.0 V crossing is in doc/crossings.rst.
+     - settle_fast 41 to 64 ns and settle_lp 448 to 627 ns, met. pm_buffer 77.4 to 85.5 deg on the core's own bias, met.
    * - 8
      - The low-power budget counted 18 Ib for the core. With the pair areas that the offset budget requires, the mirror gains G cost 31 Ib, which brings the total with the buffer to about 66 uA against the specification's 60 uA.
      - Risks idd_lp.
      - Ib is 1 uA, and the cells keep G near 1 and take their gain from the area ratio A. The budget counts each leg, about 25 Ib for the core.
      - kick_lp bench at tt, row idd_lp. The bench also prints the branch currents of the idle low-power state.
-     - idd_lp 46.9 uA at tt, met (the same bench prints 36.8 uA at slow_cold and 62.1 uA at fast_hot, where the row does not apply).
+     - idd_lp 58.6 uA at tt, met.
    * - 9
      - At slow_cold the core can regulate only once vdd passes about 2.75 V, which is 9.2 us into a 10 us ramp to 3.0 V. Four to five filter time constants after that point leave no time for the loops and the buffer to settle.
      - Risks startup.
      - The filter bypass of finding 1 takes the filter out of the start-up, and the start-up budget is counted from the moment the core can regulate.
-     - startup bench at every corner, row startup. The fast, cold, 3.6 V crossing has not been run (pending key crossings).
-     - startup 20.9 us at slow_cold, missed (pending); 18.4 us at fast_hot, met.
+     - startup bench at every corner, row startup; the crossings in doc/crossings.rst, and the row startup_hot_low at fast_hot with 3.0 V.
+     - startup 18.2 to 18.7 us, met. startup_hot_low 20.4 us, missed (pending).
 
 Second reading of the plan
 --------------------------
@@ -95,25 +95,25 @@ Second reading of the plan
      - Misleads the ADC.
      - The start-up releases its delay only when vbg is above about 0.6 V and a vdd sense is satisfied. The delay is about 7 us at tt.
      - startup bench (10 us ramp), row good_valid, and startup_slow bench (1 ms ramp), row good_valid_slow_ramp. Each row takes the largest error of vref while good is high, at most 1%.
-     - good_valid_slow_ramp 0.33% at tt and 0.08% at slow_cold, met; 14.6% at fast_hot, missed (pending).
+     - good_valid_slow_ramp 0.09 to 0.44%, met at every corner, and 0.30% and 0.21% at the two hot 3.0 V crossings.
    * - 12
      - The error after each of the ten kicks and the mode-switch time were measured but held to no limit.
      - Leaves main and the controller unchecked.
      - Two project rows are added. bit_error holds main.bit_error_mv to at most 0.5 mV, taken 100 ns after each kick against the value settled before the first. switch_time holds mode.switch_ns to at most 2000 ns, which is SWITCH_CYCLES = 100 cycles of 20 ns.
      - main bench, row bit_error. mode bench, row switch_time.
-     - bit_error 0.23 to 0.35 mV, met. switch_time missed at the outer corners (pending).
+     - bit_error 0.016 to 0.021 mV, met. switch_time 352 to 409 ns, met.
    * - 13
      - The plan dropped the project's own script that measures LU.b and the wide-line spacings on the finished layout, which the specification asks for beside the kit's DRC.
      - Misses a required check.
-     - A script of the project's own is to measure both rules on the drawn layout.
-     - Not built yet, because no layout exists (pending key layout_rule_script).
-     - Not built; on the pending list.
+     - No script of the project's own: signoff's drc runs the kit's main and extra decks, whose reports hold LU.b and the Metal1 to Metal5 wide-line spacings, and the project writes no check that the sign-off makes.
+     - signoff run signoff/core.toml, check drc, on the five drawn leaves (pending key layout_rule_script keeps the item with this reason).
+     - drc passed on the five leaves with zero errors in the kit's decks.
    * - 14
      - No planned run takes the binding rows on the extracted whole reference, where the specification takes them.
      - Blocks sign-off of the binding rows.
      - A configuration of kind analog is to run the binding rows on the extracted whole reference.
-     - Not built yet, because it needs the layout (pending key extracted_config).
-     - Not built; on the pending list.
+     - Every bench of signoff/gelref.toml simulates the core's five extracted leaves. The buffer, level shifter and c_dec are not drawn, and no assembly exists (pending keys layout and extracted_config).
+     - Core leaves extracted; the whole reference waits for its layout.
 
 Review of the changes for the corners
 -------------------------------------
@@ -135,31 +135,31 @@ The changes that closed the corners on the schematics (a smaller buffer input pa
      - Blocks start-up and good at the 3.0 V hot crossings.
      - None needed in this circuit. vref is within 1% from about 2.65 V of vdd at 125 C, not the 2.98 V that the plan assumed, so the replica (33/32 pb unit, 1.6/12 um follower on vbg) releases at 2.76 to 2.85 V.
      - startup_slow bench at every corner, row good_valid_slow_ramp; the same bench at fast_hot with vdd at 3.0 V, and with ss at 125 C and 3.0 V (doc/crossings.rst).
-     - RESULT15
+     - good_valid_slow_ramp 0.09 to 0.44% at the three corners, and 0.30% (ff) and 0.21% (ss) at 125 C and 3.0 V, met.
    * - 16
      - A larger c_filt slows the start-up: with 7 pF, vfilt reaches 1% at slow_cold only at 18.8 us if the bypass stays closed, and at 23.5 us if it opens when vbg settles.
      - Blocks startup at slow_cold.
      - The bypass is three times the filter device's width, so vfilt follows vbg with a quarter of the filter time constant while it is closed, and the release stays on the delay after the loop and the headroom replica.
      - startup bench at every corner, row startup; it also prints release_us.
-     - RESULT16
+     - startup 18.2 to 18.7 us, met; at fast_hot with 3.0 V 20.4 us, missed (pending).
    * - 17
      - The proposed noise budget of 340 uV was not backed: the first-cut NMOS mirror runs at 0.22 V of overdrive, not 0.4 V, so the proposed mirror raised its gm, and the pair and mirror alone stay near 276 uV within M1's headroom at 125 C.
      - Risks noise.
      - The noise was sized from a per-device .noise split: pair at 3 uA a side, mirror 30/20 um at the old density (a 14/40 mirror stopped good at slow_cold), cell 1's sinks and nc diode at 0.4 V of overdrive, loop compensation of 3.75 pF, c_filt of seven plates (8.8 pF).
      - noise bench at tt, row noise; the bench also reaches its operating point at slow_cold and fast_hot.
-     - RESULT17
+     - noise 343 uV at tt, met.
    * - 18
      - A smaller MA pair gains only 0.04 to 0.12 V, so MA2 stays at the saturation edge at 125 C. The cause is ao, one VGS of the 1/20 um legs.
      - Risks pm_bias, tc and line at fast_hot.
      - 2/20 um legs lower ao by about 0.27 V; 16/4 um inputs on six pb units and 3.75 pF keep 7.9 dB of gain margin.
      - gain bench in the configuration of the schematics, row saturation_margin; pm_bias bench at every corner, row pm_bias.
-     - RESULT18
+     - saturation_margin at least 0.149 V, met; pm_bias 61.2 to 62.0 deg, met.
    * - 19
      - A charge target of 7 fC does not fit a 7 pF filter: at slow_cold it takes 2.04 us to recover. A replica fed only from the switched current idles at zero in low-power mode and leaves up to 6.3 fC, and a full-size replica costs about 90 uA in fast mode.
      - Risks switch_time and idd_fast.
      - The target is 5.8 fC. The replica (16/0.4 um) carries a tenth of the whole tail in both modes at the pair's density, and 80 fF returns the charge, the fold nodes' Cgd included; it costs 18 uA in fast mode and 1 uA in low power.
      - mode bench at every corner, row switch_time; the bench prints the charge at each toggle for long and short dwells (charge_fc).
-     - RESULT19
+     - switch_time 352 to 409 ns, met; idd_fast 355 uA at tt, met.
 
 Findings while closing the corners
 ----------------------------------
@@ -181,40 +181,40 @@ These came from benches that saved more nodes than the rows need, from .noise sp
      - Blocks startup.
      - Run detector at half a pb unit (smaller Ib step), a wider bypass, and the changes of the gain cells listed in doc/notes.rst, Start-up at slow_cold.
      - startup bench at every corner, row startup (and startup_drawn in the drawn core's configuration).
-     - RESULT20
+     - startup 18.2 to 18.7 us, met.
    * - 21
      - A mode change drew about 0.1 pC from c_filt through the filter resistance, and a capacitor driven from fast_hvb cancelled it at tt only.
      - Blocks switch_time.
      - As case 19.
      - mode bench, row switch_time and its charge prints.
-     - RESULT21
+     - switch_time 352 to 409 ns, met.
    * - 22
      - On the 1 ms ramp at fast_hot good rose with vref 14.6% away, because the PTAT loop runs and vbg passes its sense long before the core regulates.
      - Blocks good_valid_slow_ramp.
      - As case 15.
      - startup_slow bench at every corner, row good_valid_slow_ramp.
-     - RESULT22
+     - good_valid_slow_ramp 0.09 to 0.44%, met.
    * - 23
      - The noise split showed 490 of 624 uV from the PTAT pair and mirror and most of the rest from cell 1's nc branch and the pb units' flicker noise.
      - Blocks noise.
      - As case 17.
      - noise bench at tt, row noise.
-     - RESULT23
+     - noise 343 uV at tt, met.
    * - 24
      - Benches read devices by name (the gain bench's overdrives and margins, kick_lp's buffer currents, the Ib probe on Q2's first unit), and extraction renumbers devices.
      - Stops every bench once a block is drawn.
      - Ib is read from vd2 against a lone bench unit at the nominal current. The gain bench and its rows run in a configuration of the schematics (signoff/schematic.toml), and kick_lp reads only node voltages and supply currents.
      - Every bench of signoff/gelref.toml on the extracted core; signoff/schematic.toml for the gain bench.
-     - RESULT24
+     - Every bench ran on the extracted core; signoff/schematic.toml passed.
    * - 25
      - Gain-cell halves of half the width, as first drawn, lowered vref by 30 mV on the extracted core, and the same halves in the schematic tilted the box coefficient to 103 ppm/C once the gain was restored.
      - Blocks vref_typical and risks tc.
      - Halves at the whole device's width and twice its length, in the schematic as drawn; C1 at 1 pF for cell 1's phase margin.
      - main and tc benches on the extracted core, rows vref_typical and tc; pm_gain and the drawn core's cells_pm.
-     - RESULT25
+     - vref_typical 1.013 V, met; tc 20.6 to 45.9 ppm/C, met; pm_gain 53.9 to 66.4 deg, met.
    * - 26
      - Tracks in alphabetical order put byp and bypb beside vbg and vfilt in the drawn start-up and filter, and their coupling made the extracted start-up cycle.
      - Blocks startup and good_valid on the extracted core.
      - Each leaf's script orders its tracks with the supplies between switching and quiet nets.
      - startup bench on the extracted core, rows startup and good_valid.
-     - RESULT26
+     - startup 18.2 to 18.7 us and good_valid 0.18 to 0.53%, met.

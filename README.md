@@ -24,43 +24,55 @@ The core's five leaves (npn_array, ptat_loop, startup, gain_cells, filter) are d
 
 ## Results
 
-Every figure below is from `signoff run signoff/gelref.toml`, run by .ci/run on a clean clone of commit 8611869 on 2026-12-25, on the schematics with estimated wire loads (no block is drawn). Later commits change only documents and signoff/pending. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.76 to 1.31 uA over the corners, all met). signoff's spec check took 283 s in that run, and a later .ci/run of the documents-only commits took 303 s in all on 8 cores. Each missed row stands in signoff/pending with its figures, so the verdict is SIGNOFF OPEN, not a sign-off.
+Every figure below is from `signoff run` in .ci/run on a clean clone of commit fea2a72 on 2026-12-25, which took 818 s on 8 cores. In signoff/gelref.toml every bench simulates the core's five leaves (npn_array, ptat_loop, startup, gain_cells, filter) as extracted from their drawn layout, with capacitance only, and the buffer, the level shifter and c_dec as schematics with estimated wire loads; signoff prints such rows as met or missed on the schematic because those three blocks are not drawn. The gain-cell rows come from signoff/schematic.toml, on the schematics, and the last five rows from signoff/core.toml, on the drawn core. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.39 uA over the corners, all met). Each missed row stands in signoff/pending with its figures, so the verdict is SIGNOFF OPEN, not a sign-off.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| vref_typical | 1.00 to 1.25 V at tt | 1.0107 V | (tt only) | (tt only) | met |
-| vref_corners | 0.95 to 1.30 V | 1.0107 V | 1.0132 V | 1.0055 V | met |
-| tc | at most 100 ppm/C | 18.9 ppm/C | 36.3 ppm/C | 13.4 ppm/C | met |
-| tc_stretch | at most 40 ppm/C (stretch) | 18.9 ppm/C | 36.3 ppm/C | 13.4 ppm/C | met |
-| vref_sigma | at most 20 mV at tt | 16.37 mV | (tt only) | (tt only) | met |
-| line | at most 6 mV | 1.85 mV | 1.48 mV | 2.62 mV | met |
-| noise | at most 400 uV rms at tt | 624 uV rms | (tt only) | (tt only) | missed |
-| settle_fast | at most 100 ns | 56.05 ns | 67.25 ns | 49.85 ns | met |
-| settle_lp | at most 1000 ns | 527.9 ns | 632 ns | 474.6 ns | met |
-| idd_fast | at most 500 uA at tt | 320 uA | (tt only) | (tt only) | met |
-| idd_lp | at most 60 uA at tt | 46.9 uA | (tt only) | (tt only) | met |
-| psrr_stretch | at least 25 dB (stretch) | 33.1 dB | 35.3 dB | 33.7 dB | met |
-| startup | at most 20 us | 17.17 us | 20.92 us | 18.44 us | missed at slow_cold |
-| pm_buffer_fast | at least 50 deg | 80.4 deg | 81.3 deg | 79.5 deg | met |
-| pm_buffer_lp | at least 50 deg | 85.7 deg | 85.9 deg | 85.4 deg | met |
-| pm_bias | at least 50 deg | 95 deg | 90.2 deg | 77.1 deg | met |
-| pm_gain | at least 50 deg | 73.1 deg | 77.9 deg | 75 deg | met |
-| bit_error | at most 0.5 mV | 0.349 mV | 0.231 mV | 0.297 mV | met |
-| good_valid | at most 1% | 0.0414 % | 0.0153 % | 0.126 % | met |
-| good_valid_slow_ramp | at most 1% | 0.329 % | 0.0809 % | 14.6 % | missed at fast_hot |
-| switch_time | at most 2000 ns | 1185 ns | 4428 ns | 4139 ns | missed at slow_cold, fast_hot |
-| mode_kick | at most 1000 ns | 527.5 ns | 628.5 ns | 475.2 ns | met |
-| npn_vd2_sigma | at most 1 mV at tt | 0.71 mV | (tt only) | (tt only) | met |
-| npn_dvd_sigma | at most 1.2 mV at tt | 0.907 mV | (tt only) | (tt only) | met |
-| gain_overdrive_min | at least 0.15 V | 0.162 V | 0.160 V | 0.163 V | met |
-| gain_overdrive_max | at most 1.3 V | 1.274 V | 1.269 V | 1.278 V | met |
-| saturation_margin | at least 0.05 V | -0.066 V | -0.017 V | -0.119 V | missed |
-| model_error | as locked | not built | not built | not built | pending |
-| logic_failures | as locked | not built | not built | not built | pending |
-| logic_reset | as locked | not built | not built | not built | pending |
-| flow_slack_slow | as locked | not built | not built | not built | pending |
-| flow_slack_fast | as locked | not built | not built | not built | pending |
-| flow_violations | as locked | not built | not built | not built | pending |
+| row | limit | tt | slow_cold | fast_hot | view | status |
+|---|---|---|---|---|---|---|
+| vref_typical | 1.00 to 1.25 V at tt | 1.013 V | (tt only) | (tt only) | extracted core | met |
+| vref_corners | 0.95 to 1.30 V | 1.013 V | 1.015 V | 1.011 V | extracted core | met |
+| tc | at most 100 ppm/C | 26.8 ppm/C | 45.9 ppm/C | 20.6 ppm/C | extracted core | met |
+| tc_stretch | at most 40 ppm/C (stretch) | 26.8 ppm/C | 45.9 ppm/C | 20.6 ppm/C | extracted core | missed at slow_cold (stretch, gates nothing) |
+| vref_sigma | at most 20 mV at tt | 16.0 mV | (tt only) | (tt only) | extracted core | met |
+| line | at most 6 mV | 3.39 mV | 3.34 mV | 3.83 mV | extracted core | met |
+| noise | at most 400 uV rms at tt | 343 uV rms | (tt only) | (tt only) | extracted core | met |
+| settle_fast | at most 100 ns | 50.7 ns | 63.9 ns | 41.0 ns | extracted core | met |
+| settle_lp | at most 1000 ns | 519 ns | 627 ns | 448 ns | extracted core | met |
+| idd_fast | at most 500 uA at tt | 355 uA | (tt only) | (tt only) | extracted core | met |
+| idd_lp | at most 60 uA at tt | 58.6 uA | (tt only) | (tt only) | extracted core | met |
+| psrr_stretch | at least 25 dB (stretch) | 28.5 dB | 29.7 dB | 27.8 dB | extracted core | met |
+| startup | at most 20 us | 18.3 us | 18.7 us | 18.7 us | extracted core | met |
+| pm_buffer_fast | at least 50 deg | 79.2 deg | 80.6 deg | 77.4 deg | extracted core | met |
+| pm_buffer_lp | at least 50 deg | 85.0 deg | 85.5 deg | 84.2 deg | extracted core | met |
+| pm_bias | at least 50 deg | 61.3 deg | 61.3 deg | 62.0 deg | extracted core | met |
+| pm_gain | at least 50 deg | 60.8 deg | 66.4 deg | 53.9 deg | extracted core | met |
+| bit_error | at most 0.5 mV | 0.016 mV | 0.022 mV | 0.016 mV | extracted core | met |
+| good_valid | at most 1% | 0.36% | 0.18% | 0.53% | extracted core | met |
+| good_valid_slow_ramp | at most 1% | 0.30% | 0.09% | 0.44% | extracted core | met |
+| switch_time | at most 2000 ns | 352 ns | 409 ns | 396 ns | extracted core | met |
+| mode_kick | at most 1000 ns | 519 ns | 627 ns | 449 ns | extracted core | met |
+| npn_vd2_sigma | at most 1 mV at tt | 0.67 mV | (tt only) | (tt only) | extracted core | met |
+| npn_dvd_sigma | at most 1.2 mV at tt | 0.76 mV | (tt only) | (tt only) | extracted core | met |
+| startup_hot_low | at most 20 us, fast_hot at 3.0 V | | | 20.4 us | extracted core | missed |
+| good_valid_hot_low | at most 1%, fast_hot at 3.0 V | | | 0.48% | extracted core | met |
+| startup_fast_ramp | at most 20 us, 1 us ramp | 10.6 us | 11.7 us | 12.4 us | extracted core | met |
+| good_valid_fast_ramp | at most 1%, 1 us ramp | 99.6% | 99.6% | 99.6% | extracted core | missed |
+| dip_recovery | at most 1%, 20 us after a dip to 1.5 V | 0.054% | 0.029% | 0.15% | extracted core | met |
+| dip_good_falls | at most 0.1 V during the dip | 0 V | 0 V | 0 V | extracted core | met |
+| good_valid_dip | at most 1% around the dip | 3.6% | 2.7% | 5.0% | extracted core | missed |
+| gain_overdrive_min | at least 0.15 V | 0.160 V | 0.159 V | 0.162 V | schematic | met |
+| gain_overdrive_max | at most 1.3 V | 1.276 V | 1.272 V | 1.281 V | schematic | met |
+| saturation_margin | at least 0.05 V | 0.194 V | 0.239 V | 0.149 V | schematic | met |
+| npn_ratio | 1.00 to 1.06 | 1.023 | 1.015 | 1.045 | drawn npn_array | met |
+| filter_pole | 40 to 110 kHz | 58.2 kHz | 45.1 kHz | 58.6 kHz | drawn filter | met |
+| cells_pm | at least 50 deg | 76.1 deg | 78.0 deg | 73.9 deg | drawn gain_cells | met |
+| ptat_pm | at least 50 deg | 61.3 deg | 61.3 deg | 62.0 deg | drawn core, buffer schematic | met, pending until the buffer is drawn |
+| startup_drawn | at most 20 us | 18.3 us | 18.7 us | 18.7 us | drawn core, buffer schematic | met, pending until the buffer is drawn |
+| model_error | as locked | not built | not built | not built | | pending |
+| logic_failures | as locked | not built | not built | not built | | pending |
+| logic_reset | as locked | not built | not built | not built | | pending |
+| flow_slack_slow | as locked | not built | not built | not built | | pending |
+| flow_slack_fast | as locked | not built | not built | not built | | pending |
+| flow_violations | as locked | not built | not built | not built | | pending |
 
 ## Ports
 
@@ -106,11 +118,11 @@ Each drawn leaf has a short Magic Tcl script in layout/, run by `make layout`, w
 
 | leaf | area (um2) | picture |
 |---|---|---|
-| npn_array | AREA_npn_array | doc/layout_npn_array.png |
-| ptat_loop | AREA_ptat_loop | doc/layout_ptat_loop.png |
-| startup | AREA_startup | doc/layout_startup.png |
-| gain_cells | AREA_gain_cells | doc/layout_gain_cells.png |
-| filter | AREA_filter | doc/layout_filter.png |
+| npn_array | 11028 | doc/layout_npn_array.png |
+| ptat_loop | 29740 | doc/layout_ptat_loop.png |
+| startup | 24198 | doc/layout_startup.png |
+| gain_cells | 90343 | doc/layout_gain_cells.png |
+| filter | 14347 | doc/layout_filter.png |
 
 ## Layout of the repository
 
