@@ -109,3 +109,49 @@ The PTAT loop alone
 -------------------
 
 A bench of the drawn PTAT loop on the diode array alone, released from a forced operating point near its running state, fell to zero current at tt and slow_cold on the schematic and on the extracted netlist, with vd2 pulled below ground while the pair's tail collapsed. Without the start-up and the gain cells' load on pb, the loop does not hold from that forced state. The drawn PTAT loop's own row is therefore its loop gain (pm_bias) in the drawn core, and the loop alone is not judged.
+What the extraction moved
+-------------------------
+
+The table compares, at tt, the sign-off run of commit fea2a72 (the core's five leaves extracted, capacitance only) with single runs of the same benches on the same commit with ``signoff sim signoff/gelref.toml BENCH --corner tt --schematic --samples 0``, where the leaves are their schematics with the wire loads that the levels above keep. Both hold the buffer, level shifter and c_dec as schematics. The gain-cell pairs are drawn as halves and simulated as halves in both, so the extraction adds the layout's parasitic capacitance and its junction areas and nothing else.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - schematic
+     - extracted core
+   * - vref_typical (main.vref_v)
+     - 1.0109 V
+     - 1.0131 V
+   * - tc
+     - 26.4 ppm/C
+     - 26.8 ppm/C
+   * - line
+     - 2.74 mV
+     - 3.39 mV
+   * - noise
+     - 339 uV
+     - 343 uV
+   * - settle_fast / settle_lp
+     - 51.3 / 527 ns
+     - 50.7 / 519 ns
+   * - idd_fast / idd_lp
+     - 349 / 57.9 uA
+     - 355 / 58.6 uA
+   * - psrr_stretch
+     - 30.8 dB
+     - 28.5 dB
+   * - startup / good_valid
+     - 17.8 us / 0.09%
+     - 18.3 us / 0.36%
+   * - switch_time
+     - 356 ns
+     - 352 ns
+   * - pm_bias / pm_gain
+     - 61.2 / 69.7 deg
+     - 61.3 / 60.8 deg
+   * - bit_error
+     - 0.019 mV
+     - 0.016 mV
+
+The largest losses are 9 degrees of cell 1's phase margin, from the wiring on x1 and v1 in the drawn gain cells, and 0.5 us of start-up with four times the error while good is high. The extracted core draws 0.7 uA more in low-power mode, which leaves 1.4 uA below the 60 uA row. On the schematics pm_buffer's operating point did not converge at tt with the 20 GOhm leaks that converge on the extracted core, so that row has no schematic figure.
