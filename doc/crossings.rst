@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with the core's five leaves extracted from their layout and the buffer and level shifter as schematics. The design was that of commit 1cec2d8. The pm_buffer cases were run again with the bench of commit 042382f (10 GOhm leaks and node sets for the start-up's new nodes), except at ff_cold_high, whose figure is from the first run. The start-up changed after this run (the delay of good and the nc sense of commit 3d7ffde), so the start-up cases below are those of 1cec2d8, and the rows that keep them in signoff/gelref.toml carry the present figures. The corners are in crossings/gelref.toml, and `make crossings` runs every case below with scripts/crossings.tcl, which writes each command and the lines it printed into build/crossings/. Each case was run as
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with the core's five leaves extracted from their layout and the buffer and level shifter as schematics. The design was that of commit 1cec2d8. The pm_buffer cases at ff_hot_low and ff_cold_high are from the bench of commit 042382f (10 GOhm leaks and node sets for the start-up's new nodes), and the other three from the bench of commit fea2a72 (20 GOhm leaks), run on that commit. The start-up changed after this run (the delay of good and the nc sense of commit 3d7ffde), so the start-up cases below are those of 1cec2d8, and the rows that keep them in signoff/gelref.toml carry the present figures. The corners are in crossings/gelref.toml, and `make crossings` runs every case below with scripts/crossings.tcl, which writes each command and the lines it printed into build/crossings/. Each case was run as
 
 ::
 
@@ -79,10 +79,10 @@ Blocks
      - 74.7
    * - pm_buffer fast / low power, deg (buffer); a failed operating point stands in signoff/pending
      - 77.8 / 84.2
-     - did not converge
+     - 80.4 / 85.4
      - 77.3 / 84.3
      - did not converge
-     - did not converge
+     - 78.5 / 84.6
    * - startup t_start_us (startup)
      - 21.1 (missed)
      - 19.5
