@@ -33,7 +33,7 @@ build/lvs/%.spice: xschem/%.sch
 	@test -s $@
 
 # magic reads its script from the project's root; a script that stops leaves no GDS behind
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/gelref.gds build/lvs/gelref.spice
 
 # the leaves' scripts take sizes and nets from their LVS netlists
 build/layout/%.gds: layout/%.tcl layout/placement.tcl build/lvs/%.spice
@@ -42,9 +42,21 @@ build/layout/%.gds: layout/%.tcl layout/placement.tcl build/lvs/%.spice
 	timeout 900 magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+# the whole reference from the drawn leaves
+build/layout/gelref.gds: layout/gelref.tcl $(CELLS:%=build/layout/%.gds)
+	@mkdir -p $(@D)
+	@rm -f $@
+	timeout 900 magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/gelref.log 2>&1
+	@test -s $@ || { tail -20 build/layout/gelref.log; exit 1; }
+
+# its LVS netlist: the leaves' own and the top cell without its wire loads
+build/lvs/gelref.spice: $(LVS_NETLISTS) netlist/gelref.spice
+	cat $(LVS_NETLISTS) > $@
+	sed -n '/^\.subckt gelref/,/^\.ends gelref/p' netlist/gelref.spice | grep -v '^cw_' >> $@
+
 # pictures of the drawn leaves for doc/, committed; CI does not make them
 PYTHON_EXE ?= python3
-pictures: $(DRAWN:%=doc/layout_%.png)
+pictures: $(DRAWN:%=doc/layout_%.png) doc/layout_gelref.png
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@

@@ -7,4 +7,4 @@ xdut vdd 0 vddd fast good vref gelref
 
 * Ib in uA: the 16 units of Q2 carry 1 uA at the lone unit's density
 .include $ROOT/bench/ib_probe.spice
-bib ib_probe 0 v=exp((v(xdut.xcore.xloops.vd2)-v(vunit))/(8.617333e-5*(temper+273.15)))
+bib ib_probe 0 v=exp((v(xdut.vd2)-v(vunit))/(8.617333e-5*(temper+273.15)))

@@ -16,7 +16,7 @@ vconn conn_drive 0 pwl(0 0 70u 0 70.001u {vdd})
 vcal cal_drive 0 pwl(0 0 77u 0 77.001u 1 77.021u 1 77.022u 0)
 gcal 0 xdut.vfilt cal_drive 0 1u
 
-.save v(vref) v(fast_drive) v(conn) v(ib_probe) v(xdut.vfilt) v(xdut.xcore.vbg) v(cal_drive)
+.save v(vref) v(fast_drive) v(conn) v(ib_probe) v(xdut.vfilt) v(xdut.vbg) v(cal_drive)
 .control
 set num_threads=1
 tran 1n 79u 49u
@@ -27,6 +27,6 @@ end
 let ib = v(ib_probe)
 let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
-wrdata mode.txt v(vref) v(fast_drive) v(conn) v(xdut.vfilt) v(xdut.xcore.vbg) v(cal_drive)
+wrdata mode.txt v(vref) v(fast_drive) v(conn) v(xdut.vfilt) v(xdut.vbg) v(cal_drive)
 .endc
 .end
