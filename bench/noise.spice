@@ -1,12 +1,16 @@
-gelref noise: output noise from 10 Hz to 10 MHz, fast mode
-* the core and the buffer with c_dec, without the level shifter, which carries no signal here
-.include $ROOT/netlist/core.spice
-.param ac_bias=0 ac_cell1=0 ac_cell2=0
-.include $ROOT/bench/open_core.spice
+gelref noise: output noise from 10 Hz to 10 MHz, fast mode, every loop closed
+.include $ROOT/bench/harness.spice
 
-* the 5 GOhm leaks of the loop-gain benches would add their own noise at the
-* high-impedance nodes; 30 GOhm converges at tt and slow_cold and adds none that shows
-.option rshunt=3e10
+vsup supply 0 {vdd}
+rsup supply vdd 1
+vfast fast_drive 0 {vddd}
+
+* .op alone does not find the running state of the high-impedance nodes; these node sets
+* start it there, and the 30 GOhm leaks let it converge without adding noise that shows
+.option gmin=1e-10 rshunt=3e10
+.nodeset v(xdut.pb)={vdd-1.03} v(xdut.nb)=0.77 v(xdut.pamp)=1.27 v(xdut.vd1)=0.55 v(xdut.vd2)=0.6
+.nodeset v(xdut.v1)=0.75 v(xdut.vbg)=1.02 v(xdut.vfilt)=1.02 v(vref)=1.02
+.nodeset v(xdut.good_hv)={vdd} v(xdut.byp)=0 v(good)={vddd} v(xdut.fast_hv)={vdd} v(xdut.fast_hvb)=0
 
 * an input for the noise analysis, off the circuit; only the output noise is read
 vnoise_in noise_in 0 dc 0 ac 1
@@ -18,6 +22,8 @@ save all
 op
 let ib = v(ib_probe)
 echo "ib_ua = $&ib"
+let vref_op = v(vref)
+echo "vref_op_v = $&vref_op"
 noise v(vref) vnoise_in dec 20 10 10meg
 setplot noise2
 let vn = 1e6*onoise_total
