@@ -10,7 +10,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout pictures crossings main test unit signoff clean
+.PHONY: all netlists layout pictures plots crossings main test unit signoff clean
 
 all: netlists layout
 
@@ -60,6 +60,18 @@ pictures: $(DRAWN:%=doc/layout_%.png) doc/layout_gelref.png
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# datasheet curves, committed; CI does not make them
+PLOT_RUNS := $(foreach bench,tc model startup,$(foreach corner,tt slow_cold fast_hot,$(bench)@$(corner))) \
+	kick_fast@tt kick_lp@tt noise@tt
+
+plots: $(PLOT_RUNS:%=build/plots/%/done)
+	command -v gnuplot >/dev/null || apt-get install -y gnuplot-nox
+	tclsh scripts/plots.tcl
+
+build/plots/%/done: | netlists layout
+	signoff sim signoff/gelref.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) --out build/plots/$*
+	touch $@
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: netlists layout

@@ -25,6 +25,8 @@ echo "ib_ua = $&ib"
 let vref_op = v(vref)
 echo "vref_op_v = $&vref_op"
 noise v(vref) vnoise_in dec 20 10 10meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
 setplot noise2
 let vn = 1e6*onoise_total
 echo "vn_uv = $&vn"
