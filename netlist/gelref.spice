@@ -6,12 +6,7 @@
 xcore vdd vss vfilt ibuf good_hv core
 xbuf vdd vss vfilt vref vref ibuf fast_hv fast_hvb buffer
 xshift vdd vss vddd fast fast_hv fast_hvb good_hv good level_shifter
-
-* c_dec, 10 pF in four plates of 2.5 pF
-xcdec1 vref vss cap_cmim w=40.8u l=40.8u
-xcdec2 vref vss cap_cmim w=40.8u l=40.8u
-xcdec3 vref vss cap_cmim w=40.8u l=40.8u
-xcdec4 vref vss cap_cmim w=40.8u l=40.8u
+xcdec vref vss c_dec
 
 * wire loads, estimated
 cw_ibuf ibuf vss 40f
