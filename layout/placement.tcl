@@ -128,6 +128,7 @@ proc place::row {parent y items} {
             set pins($name,$terminal) [list [expr {$cx + $px}] [expr {$cy + $py}]]
         }
         set pins($name,w) $w
+        set pins($name,l) $l
         set pins($name,box) [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
         lappend members [list $name $type $nodes]
         foreach net $nodes {
@@ -184,24 +185,42 @@ proc place::drop {x y channel net} {
     riser $x $y $channel $net
 }
 
+# gates under 1 um leave too little room between the gate riser and the drain and source
+# risers, so those move outward and the body riser with them
+proc place::short {inst} {
+    variable pins
+    return [expr {$pins($inst,l) < 1.0}]
+}
+
 # drain or source: the strap is widened outward, away from the gate bars
 proc place::side {inst terminal channel net} {
     variable pins
     lassign $pins($inst,$terminal) x y
     set half [expr {min(0.3, $pins($inst,w) / 2.0 - 0.03)}]
     set out [expr {$terminal eq "D" ? -1 : 1}]
+    set shift [expr {[short $inst] ? 0.3 : 0.125}]
     set inner [expr {$x - $out * 0.1}]
-    set outer [expr {$x + $out * 0.35}]
+    set outer [expr {$x + $out * ($shift + 0.225)}]
     rect metal2 [expr {min($inner, $outer)}] [expr {$y - $half}] [expr {max($inner, $outer)}] [expr {$y + $half}]
-    set middle [expr {$x + $out * 0.125}]
+    set middle [expr {$x + $out * $shift}]
     rect via2 [expr {$middle - 0.15}] [expr {$y - 0.15}] [expr {$middle + 0.15}] [expr {$y + 0.15}]
     riser $middle $y $channel $net
 }
 
+# a short gate's bars are too narrow for a full patch beside the drain and source bars: the
+# upper patch sits above its bar, and the lower bar gets one below it for the Metal2 area (M2.d)
 proc place::gate {inst channel net} {
     variable pins
     lassign $pins($inst,G) x y
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.45}]
+    if {[short $inst]} {
+        lassign $pins($inst,D) - centre
+        set lower [expr {2.0 * $centre - $y}]
+        rect metal2 [expr {$x - 0.25}] [expr {$lower - 0.5}] [expr {$x + 0.25}] $lower
+        rect metal2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$y + 0.6}]
+        set y [expr {$y + 0.15}]
+    } else {
+        rect metal2 [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.45}]
+    }
     rect via2 [expr {$x - 0.15}] [expr {$y}] [expr {$x + 0.15}] [expr {$y + 0.3}]
     riser $x [expr {$y + 0.15}] $channel $net
 }
@@ -211,7 +230,7 @@ proc place::body {inst channel net} {
     variable pins
     lassign $pins($inst,B) bx by
     lassign $pins($inst,D) dx dy
-    set x [expr {$dx - 0.85}]
+    set x [expr {$dx - ([short $inst] ? 1.0 : 0.85)}]
     rect metal1 [expr {$x - 0.25}] [expr {$by - 0.75}] [expr {$dx - 0.3}] [expr {$by + 0.08}]
     rect via1 [expr {$x - 0.2}] [expr {$by - 0.7}] [expr {$x + 0.2}] [expr {$by - 0.3}]
     rect metal2 [expr {$x - 0.25}] [expr {$by - 0.75}] [expr {$x + 0.25}] [expr {$by - 0.25}]
