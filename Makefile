@@ -2,7 +2,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 CELLS := npn_array ptat_loop startup gain_cells filter buffer level_shifter c_dec
-DRAWN := npn_array ptat_loop startup gain_cells filter c_dec level_shifter
+DRAWN := npn_array ptat_loop startup gain_cells filter c_dec level_shifter buffer
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -105,7 +105,7 @@ proc place::row {parent y items} {
             lassign [split $item /] name pieces
             lassign $devices($name) type nodes w l
             if {$pieces ne ""} {
-                set w [expr {$w / $pieces}]
+                set w [expr {double($w) / $pieces}]
                 set name ${name}_[incr ::place::piece($name)]
             }
         }
