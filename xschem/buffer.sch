@@ -195,13 +195,3 @@ C {sg13g2_pr/cap_cmim.sym} 1120 1340 0 0 {name=CREP model=cap_cmim w=7.3e-6 l=7.
 C {devices/lab_pin.sym} 1120 1310 0 0 {name=l133 sig_type=std_logic lab=vinp}
 C {devices/lab_pin.sym} 1120 1370 0 0 {name=l134 sig_type=std_logic lab=rep}
 T {80 fF: rep falls as the tail rises, which returns the charge of Minp's gate and overlaps} 1100 1385 0 0 0.15 0.15 {}
-T {wire loads} 0 1490 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1580 0 0 {name=cw_nf m=1 value=20f lvs_ignore=open}
-C {devices/lab_pin.sym} 0 1550 0 0 {name=l135 sig_type=std_logic lab=nf}
-C {devices/lab_pin.sym} 0 1610 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 280 1580 0 0 {name=cw_pf m=1 value=20f lvs_ignore=open}
-C {devices/lab_pin.sym} 280 1550 0 0 {name=l137 sig_type=std_logic lab=pf}
-C {devices/lab_pin.sym} 280 1610 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 560 1580 0 0 {name=cw_ibias m=1 value=10f lvs_ignore=open}
-C {devices/lab_pin.sym} 560 1550 0 0 {name=l139 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 560 1610 0 0 {name=l140 sig_type=std_logic lab=vss}

@@ -48,9 +48,4 @@ nmos Mrep_sink_fast rep_sw nf vss vss 34u 2u 17 "17 uA, a tenth of Mtail_fast"
 nmos Mswitch_rep rep fast_hv rep_sw vss 4u 0.45u 1 "switched at the drain like the fast sinks"
 mim CREP vinp rep 7.3e-6 7.3e-6 "80 fF: rep falls as the tail rises, which returns the charge of Minp's gate and overlaps"
 
-group "wire loads"
-wire_load cw_nf nf 20f
-wire_load cw_pf pf 20f
-wire_load cw_ibias ibias 10f
-
 schematic::end
