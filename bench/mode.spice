@@ -1,14 +1,30 @@
-gelref mode: fast raised at 50 us and lowered at 60 us, a kick at 70 us in low-power mode, then toggles 1 us apart
+gelref mode: the controller in Icarus raises fast at 50 us and lowers it at 60 us, a kick at 70 us in low-power mode, then toggles 1 us apart
 .include $ROOT/bench/harness.spice
 .include $ROOT/bench/kick.spice
 
 * a 10 us supply ramp in low-power mode; the start-up and the filter's release settle by 50 us
 vsup supply 0 pwl(0 0 10u {vdd})
 rsup supply vdd 1
-vfast fast_drive 0 pwl(0 0 50u 0 50.001u {vddd} 60u {vddd} 60.001u 0
-+ 73u 0 73.001u {vddd} 74u {vddd} 74.001u 0 75u 0 75.001u {vddd} 76u {vddd} 76.001u 0)
 vhold hold_drive 0 pwl(0 {vdd} 69.998u {vdd} 69.999u 0)
 vconn conn_drive 0 pwl(0 0 70u 0 70.001u {vdd})
+
+* mode_control through d_cosim; fast_drive feeds the harness's kit buffer
+* the clock starts at 36 us, after good, so the power-up wait ends at 48 us and the cosimulation
+* spans 43 us rather than the whole run
+vclk clk_drive 0 pulse(0 {vddd} 36.005u 0.5n 0.5n 9.5n 20n)
+vreset reset_drive 0 pwl(0 0 36.5u 0 36.501u {vddd})
+vrequest request_drive 0 pwl(0 0 50u 0 50.001u {vddd} 60u {vddd} 60.001u 0
++ 73u 0 73.001u {vddd} 74u {vddd} 74.001u 0 75u 0 75.001u {vddd} 76u {vddd} 76.001u 0)
+abridge_in [clk_drive reset_drive request_drive good] [clk rst_n fast_req good_sync] logic_in
+acontrol [clk rst_n fast_req good_sync] [fast_out ready_out] controller
+abridge_out [fast_out ready_out] [fast_drive ready] logic_out
+rready ready 0 100k
+
+* a single threshold: a band between in_low and in_high gives 0, x, 1 on every edge,
+* which Verilog counts as two rising edges
+.model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
+.model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=0.5n t_fall=0.5n)
+.model controller d_cosim simulation="ivlng" sim_args=["mode_control.vvp"]
 
 * 21 fC into the filter node at 77 us, 1 uA per volt of cal_drive; its step and decay give
 * c_filt and the filter's time constant, with which the post script turns vfilt - vbg at each
@@ -16,9 +32,10 @@ vconn conn_drive 0 pwl(0 0 70u 0 70.001u {vdd})
 vcal cal_drive 0 pwl(0 0 77u 0 77.001u 1 77.021u 1 77.022u 0)
 gcal 0 xdut.vfilt cal_drive 0 1u
 
-.save v(vref) v(fast_drive) v(conn) v(ib_probe) v(xdut.vfilt) v(xdut.xcore.vbg) v(cal_drive)
+.save v(vref) v(fast_drive) v(conn) v(ib_probe) v(xdut.vfilt) v(xdut.xcore.vbg) v(cal_drive) v(ready)
 .control
 set num_threads=1
+shell iverilog -g2012 -o mode_control.vvp $ROOT/rtl/mode_control.sv
 tran 1n 79u 49u
 if length(time) < 100
   echo "mode: transient did not run"
@@ -27,6 +44,6 @@ end
 let ib = v(ib_probe)
 let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
-wrdata mode.txt v(vref) v(fast_drive) v(conn) v(xdut.vfilt) v(xdut.xcore.vbg) v(cal_drive)
+wrdata mode.txt v(vref) v(fast_drive) v(conn) v(xdut.vfilt) v(xdut.xcore.vbg) v(cal_drive) v(ready)
 .endc
 .end

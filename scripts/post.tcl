@@ -78,7 +78,7 @@ proc edge_charge {times offsets edge capacitance tau span} {
 # mode, then toggles 1 us apart, and last a known charge into the filter node
 proc mode {} {
     lassign [measure::read_columns [file join [folder] mode.txt]] \
-        times vref - drive - connect - vfilt - vbg - calibration
+        times vref - drive - connect - vfilt - vbg - calibration - ready
     set threshold [expr {[tcl::mathfunc::max {*}$drive] / 2.0}]
     set raised [measure::rising_edges $times $drive $threshold]
     set lowered [measure::falling_edges $times $drive $threshold]
@@ -106,6 +106,39 @@ proc mode {} {
     lassign [measure::window $times $vref [lindex $events 2] [expr {[lindex $events 3] - 10e-9}]] \
         windowTimes windowValues
     figure kick_settle_ns [expr {[measure::settle_time $windowTimes $windowValues [lindex $events 2] 0.5e-3] * 1e9}]
+
+    # vref while the controller's ready is high, against the settled value of each window between
+    # events; the kick's and the calibration's windows are left out, because both move vref on purpose
+    if {[llength $ready] != [llength $times]} {
+        error "post: the record has no ready column"
+    }
+    set readyThreshold [expr {[tcl::mathfunc::max {*}$ready] / 2.0}]
+    if {$readyThreshold < 0.25} {
+        error "post: ready never rises"
+    }
+    set windows [list [lindex $times 0] [lindex $events 0] [lindex $events 0] [lindex $events 1] \
+        [lindex $events 1] [lindex $events 2]]
+    foreach from [lrange $events 3 end-2] to [lrange $events 4 end-1] {
+        lappend windows $from $to
+    }
+    set readyError 0.0
+    set readySeen 0
+    foreach {from to} $windows {
+        lassign [measure::window $times $vref $from [expr {$to - 10e-9}]] windowTimes windowValues
+        lassign [measure::window $times $ready $from [expr {$to - 10e-9}]] - windowReady
+        set count [llength $windowValues]
+        set final [measure::mean [lrange $windowValues [expr {$count - max(1, $count / 10)}] end]]
+        foreach value $windowValues level $windowReady {
+            if {$level > $readyThreshold} {
+                set readyError [expr {max($readyError, abs($value - $final))}]
+                set readySeen 1
+            }
+        }
+    }
+    if {!$readySeen} {
+        error "post: ready is never high outside the kick and the calibration"
+    }
+    figure ready_error_mv [expr {$readyError * 1e3}]
 
     # the calibration charge against the step of vfilt 30 ns after it, and the decay of vfilt - vbg
     # from 0.1 to 1.6 us; vbg itself moves by a third of the step at first, so the step is taken

@@ -86,8 +86,9 @@ test post-main-nine {a conversion with nine kicks is refused} -setup {
 
 # vref disturbed by each toggle of fast and by a kick, and vfilt by the charge that each toggle
 # draws from c_filt (7 pF, 2.9 us); toggles at 2, 6, 12, 13, 14 and 15 us, the kick at 10 us
-# and 20 fC of calibration at 16 us
-proc mode_record {path steps taus {kickLead 0.0} {charges {0 0 0 0 0 0}} {calibrated 1}} {
+# and 20 fC of calibration at 16 us; ready falls at each toggle and returns readyLag later
+proc mode_record {path steps taus {kickLead 0.0} {charges {0 0 0 0 0 0}} {calibrated 1}
+    {readyLag 0.5e-6} {readyLevel 1.2} {readyColumn 1}} {
     lassign $steps raiseStep lowerStep kickStep
     lassign $taus raiseTau lowerTau kickTau
     set capacitance 7e-12
@@ -122,8 +123,18 @@ proc mode_record {path steps taus {kickLead 0.0} {charges {0 0 0 0 0 0}} {calibr
         if {$calibrated && $time >= 16.02e-6} {
             set vfilt [expr {$vfilt + 20e-15 / $capacitance * exp(-($time - 16.02e-6) / $tau)}]
         }
-        puts $handle [format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" \
+        set ready $readyLevel
+        foreach edge $toggles {
+            if {$time >= $edge && $time < $edge + $readyLag} {
+                set ready 0.0
+            }
+        }
+        set line [format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" \
             $time $vref $time $drive $time $connect $time $vfilt $time $vbg $time $calibration]
+        if {$readyColumn} {
+            append line [format " %.9e %.9e" $time $ready]
+        }
+        puts $handle $line
     }
     close $handle
 }
@@ -184,6 +195,41 @@ test post-mode-uncalibrated {a record without the calibration charge is refused}
 } -body {
     run_post mode $folder
 } -returnCodes error -match glob -result {*one calibration*}
+
+test post-mode-ready-rise {ready 300 ns after fast rises sees vref 10 mV e^-3 away; the kick stays out} -setup {
+    set folder [makeDirectory mode_ready_rise]
+    mode_record [file join $folder mode.txt] {0.01 0.002 0.097} {100e-9 20e-9 100e-9} 0.0 {0 0 0 0 0 0} 1 300e-9
+} -body {
+    format %.3f [value_of [run_post mode $folder] ready_error_mv]
+} -result 0.498
+
+test post-mode-ready-fall {ready 300 ns after fast falls sees the larger error of the fall} -setup {
+    set folder [makeDirectory mode_ready_fall]
+    mode_record [file join $folder mode.txt] {0.005 -0.01 0.097} {100e-9 100e-9 100e-9} 0.0 {0 0 0 0 0 0} 1 300e-9
+} -body {
+    format %.3f [value_of [run_post mode $folder] ready_error_mv]
+} -result 0.498
+
+test post-mode-ready-early {ready 150 ns after fast rises sees 10 mV e^-1.5} -setup {
+    set folder [makeDirectory mode_ready_early]
+    mode_record [file join $folder mode.txt] {0.01 0.002 0.097} {100e-9 20e-9 100e-9} 0.0 {0 0 0 0 0 0} 1 150e-9
+} -body {
+    format %.3f [value_of [run_post mode $folder] ready_error_mv]
+} -result 2.231
+
+test post-mode-ready-low {a record where ready never rises is refused} -setup {
+    set folder [makeDirectory mode_ready_low]
+    mode_record [file join $folder mode.txt] {0.01 0.002 0.097} {100e-9 20e-9 100e-9} 0.0 {0 0 0 0 0 0} 1 300e-9 0.0
+} -body {
+    run_post mode $folder
+} -returnCodes error -match glob -result {*ready never rises*}
+
+test post-mode-ready-missing {a record without the ready column is refused} -setup {
+    set folder [makeDirectory mode_ready_missing]
+    mode_record [file join $folder mode.txt] {0.01 0.002 0.097} {100e-9 20e-9 100e-9} 0.0 {0 0 0 0 0 0} 1 300e-9 1.2 0
+} -body {
+    run_post mode $folder
+} -returnCodes error -match glob -result {*no ready column*}
 
 test post-unknown {an unknown figure kind is refused} -body {
     run_post noise [temporaryDirectory]
