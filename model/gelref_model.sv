@@ -9,35 +9,41 @@
 module gelref_model #(
     // core, polynomials in (temp - temp_center)
     parameter real temp_center = 27.0,
-    parameter real vd2_0 = 0.5916,
-    parameter real vd2_1 = -1.70e-3,
-    parameter real vd2_2 = -3.0e-7,
-    parameter real dvd_0 = 55.09e-3,
-    parameter real dvd_1 = 0.196e-3,
-    parameter real dvd_2 = 0.0,
-    parameter real gain_0 = 7.65,
-    parameter real gain_1 = 3.6e-3,
-    parameter real gain_2 = 0.0,
-    parameter real offset = 0.0,
+    parameter real vd2_0 = 0.5915,
+    parameter real vd2_1 = -1.58e-3,
+    parameter real vd2_2 = -5.5e-7,
+    parameter real dvd_0 = 55.01e-3,
+    parameter real dvd_1 = 0.193e-3,
+    parameter real dvd_2 = 5.5e-11,
+    parameter real gain_0 = 7.653,
+    parameter real gain_1 = 2.87e-3,
+    parameter real gain_2 = -9.4e-6,
+
+    // buffer offset vref - vfilt in fast mode, and its change in low power
+    parameter real offset_0 = 0.13e-3,
+    parameter real offset_1 = 0.0,
+    parameter real offset_2 = 0.0,
+    parameter real lp_offset = -0.04e-3,
 
     // filter and start-up
-    parameter real filter_tau = 1500.0,
+    parameter real filter_tau = 2800.0,
     parameter real bypass_tau = 200.0,
-    parameter real vdd_run = 2.8,
-    parameter real good_delay = 20000.0,
+    parameter real vdd_run = 2.5,
+    parameter real good_delay = 15000.0,
 
     // buffer, slew rates in V/ns and time constants in ns with c_dec alone
-    parameter real slew_fast = 15.0e-3,
-    parameter real tau_fast = 12.0,
-    parameter real slew_lp = 1.5e-3,
-    parameter real tau_lp = 110.0,
+    parameter real slew_fast = 6.1e-3,
+    parameter real tau_fast = 8.2,
+    parameter real slew_lp = 0.64e-3,
+    parameter real tau_lp = 85.0,
     parameter real c_dec = 10.0e-12,
     parameter real c_kick = 1.0e-12,
 
-    // mode change, a step at vref that decays
-    parameter real mode_rise_step = 1.0e-3,
-    parameter real mode_fall_step = -1.0e-3,
-    parameter real mode_tau = 200.0,
+    // mode change: steps of vref and of vfilt when fast rises or falls
+    parameter real rise_step = -12.8e-3,
+    parameter real fall_step = 11.6e-3,
+    parameter real filter_rise_step = -0.55e-3,
+    parameter real filter_fall_step = 0.0,
 
     parameter real time_step = 0.5
 ) (
@@ -51,7 +57,6 @@ module gelref_model #(
 
     real vbg = 0.0;
     real vfilt = 0.0;
-    real disturbance = 0.0;
     real vref_state = 0.0;
     logic running = 1'b0;
     logic good_state = 1'b0;
@@ -60,13 +65,14 @@ module gelref_model #(
     assign vref = vref_state;
     assign good = good_state;
 
-    function automatic real core_vbg(input real t);
-        real x, vd2, dvd, gain;
+    function automatic real quadratic(input real c0, input real c1, input real c2, input real t);
+        real x;
         x = t - temp_center;
-        vd2 = vd2_0 + vd2_1 * x + vd2_2 * x * x;
-        dvd = dvd_0 + dvd_1 * x + dvd_2 * x * x;
-        gain = gain_0 + gain_1 * x + gain_2 * x * x;
-        return vd2 + gain * dvd;
+        return c0 + c1 * x + c2 * x * x;
+    endfunction
+
+    function automatic real core_vbg(input real t);
+        return quadratic(vd2_0, vd2_1, vd2_2, t) + quadratic(gain_0, gain_1, gain_2, t) * quadratic(dvd_0, dvd_1, dvd_2, t);
     endfunction
 
     // one step of a slew-limited single pole, exact for the linear part
@@ -97,12 +103,15 @@ module gelref_model #(
     always @(posedge kick)
         vref_state = vref_state * c_dec / (c_dec + c_kick);
 
+    // mode change
     always @(fast)
-        if ($realtime > 0.0)
-            disturbance = disturbance + (fast ? mode_rise_step : mode_fall_step);
+        if ($realtime > 0.0 && running && !$isunknown(fast)) begin
+            vref_state = vref_state + (fast ? rise_step : fall_step);
+            vfilt = vfilt + (fast ? filter_rise_step : filter_fall_step);
+        end
 
     initial forever begin
-        real load, slew, tau;
+        real load, slew, tau, target;
         #(time_step);
 
         if (running && !good_state && $realtime - run_since >= good_delay)
@@ -110,13 +119,13 @@ module gelref_model #(
 
         vbg = running ? core_vbg(temp) : 0.0;
         vfilt = vfilt + (vbg - vfilt) * (1.0 - $exp(-time_step / (good_state ? filter_tau : bypass_tau)));
-        disturbance = disturbance * $exp(-time_step / mode_tau);
 
         load = kick ? (c_dec + c_kick) / c_dec : 1.0;
         slew = (fast ? slew_fast : slew_lp) / load;
         tau = (fast ? tau_fast : tau_lp) * load;
+        target = vfilt + quadratic(offset_0, offset_1, offset_2, temp) + (fast ? 0.0 : lp_offset);
         if (running)
-            vref_state = follow(vref_state, vfilt + offset + disturbance, slew, tau, time_step);
+            vref_state = follow(vref_state, target, slew, tau, time_step);
         else
             vref_state = vref_state * $exp(-time_step / tau_lp);
     end
