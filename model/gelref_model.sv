@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 
-// model/fit.tcl writes a fitted corner as a list of parameter overrides (gelref_fit.svh).
+// model/bench.tcl writes a fitted corner as a list of parameter overrides (gelref_fit.svh).
 // Icarus takes the include only on a line of its own inside the instance's parameter list:
 //     gelref_model #(
 //     `include "gelref_fit.svh"
 //     ) reference (...);
-// The defaults give the typical corner.
+// The defaults are the model bench's fit at the typical corner.
 module gelref_model #(
     // core, polynomials in (temp - temp_center)
     parameter real temp_center = 27.0,
@@ -14,22 +14,22 @@ module gelref_model #(
     parameter real vd2_2 = -5.5e-7,
     parameter real dvd_0 = 55.01e-3,
     parameter real dvd_1 = 0.193e-3,
-    parameter real dvd_2 = 5.5e-11,
+    parameter real dvd_2 = 5.5e-8,
     parameter real gain_0 = 7.653,
     parameter real gain_1 = 2.87e-3,
     parameter real gain_2 = -9.4e-6,
 
     // buffer offset vref - vfilt in fast mode, and its change in low power
     parameter real offset_0 = 0.13e-3,
-    parameter real offset_1 = 0.0,
+    parameter real offset_1 = 0.21e-6,
     parameter real offset_2 = 0.0,
-    parameter real lp_offset = -0.04e-3,
+    parameter real lp_offset = -0.042e-3,
 
     // filter and start-up
-    parameter real filter_tau = 2800.0,
+    parameter real filter_tau = 2810.0,
     parameter real bypass_tau = 200.0,
-    parameter real vdd_run = 2.5,
-    parameter real good_delay = 15000.0,
+    parameter real vdd_run = 2.48,
+    parameter real good_delay = 15030.0,
 
     // buffer, slew rates in V/ns and time constants in ns with c_dec alone
     parameter real slew_fast = 6.1e-3,
@@ -40,10 +40,10 @@ module gelref_model #(
     parameter real c_kick = 1.0e-12,
 
     // mode change: steps of vref and of vfilt when fast rises or falls
-    parameter real rise_step = -12.8e-3,
-    parameter real fall_step = 11.6e-3,
+    parameter real rise_step = -16.4e-3,
+    parameter real fall_step = 11.9e-3,
     parameter real filter_rise_step = -0.55e-3,
-    parameter real filter_fall_step = 0.0,
+    parameter real filter_fall_step = 0.02e-3,
 
     parameter real time_step = 0.5
 ) (
