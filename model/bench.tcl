@@ -7,7 +7,7 @@ source [file join $here deck.tcl]
 source [file join $here fit.tcl]
 
 namespace eval bench {
-    variable fit_temperatures {-25 50 125}
+    variable fit_temperatures {-25 35 95 125}
     variable tc_temperatures {-25 -10 5 20 35 50 65 80 95 110 125}
     variable temp_center 27.0
     variable started [clock milliseconds]
@@ -51,11 +51,11 @@ proc bench::icarus {testbench parameters} {
     note "$testbench done"
 }
 
-# coefficients of a fitted quadratic as deck parameters, name_0 to name_2
+# coefficients of a fitted cubic as deck parameters, name_0 to name_3
 proc bench::coefficients {name coefficients {scale 1.0}} {
     set result {}
     set index 0
-    foreach coefficient [concat $coefficients [lrepeat [expr {3 - [llength $coefficients]}] 0.0]] {
+    foreach coefficient [concat $coefficients [lrepeat [expr {4 - [llength $coefficients]}] 0.0]] {
         dict set result ${name}_$index [format %.10g [expr {$scale * $coefficient}]]
         incr index
     }
@@ -83,7 +83,7 @@ proc bench::main {} {
     }
     set core [fit::core $points $temp_center]
     set vbg_values [lmap point $points {dict get $point vbg}]
-    set vbg [fit::polyfit $fit_temperatures $vbg_values [expr {[llength $points] - 1}] $temp_center]
+    set vbg [fit::polyfit $fit_temperatures $vbg_values [expr {min(3, [llength $points] - 1)}] $temp_center]
 
     # start-up from the power-up nearest the corner's temperature
     set nearest [lindex [lsort -real -index 1 [lmap temperature $fit_temperatures \
@@ -102,7 +102,7 @@ proc bench::main {} {
         }
         lappend offsets [lindex $offset 0]
     }
-    set offset [fit::polyfit $fit_temperatures $offsets [expr {[llength $offsets] - 1}] $temp_center]
+    set offset [fit::polyfit $fit_temperatures $offsets [expr {min(3, [llength $offsets] - 1)}] $temp_center]
 
     lassign [fit::read_columns [file join $folder buffer_steps.txt]] times vref - vfilt - vbg_block - fast - connect
     set kicks [measure::rising_edges $times $connect [expr {$vdd / 2.0}]]

@@ -4,11 +4,13 @@ model buffer: the buffer on the filter, its offset at the fit temperatures, then
 vdd vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* the fitted core drives the filter and biases the buffer, as polynomials in temperature
+* the fitted core drives the filter and biases the buffer, as cubics in temperature
 bcore core_vbg 0 v={vbg_0}+{vbg_1}*(temper-{temp_center})+{vbg_2}*(temper-{temp_center})^2
++ +{vbg_3}*(temper-{temp_center})^3
 vstep core_vbg vbg_step pwl(0 0 14u 0 14.001u 2m)
 rcore vbg_step vbg 1k
 bbias ibuf 0 i={ibuf_0}+{ibuf_1}*(temper-{temp_center})+{ibuf_2}*(temper-{temp_center})^2
++ +{ibuf_3}*(temper-{temp_center})^3
 cw_ibuf ibuf 0 40f
 
 * bypass open, as after the start-up
@@ -29,9 +31,13 @@ vhold hold_drive 0 pwl(0 {vdd} 0.998u {vdd} 0.999u 0 1.12u 0 1.121u {vdd} 6.998u
 vconn conn_drive 0 pwl(0 0 1u 0 1.001u {vdd} 1.111u {vdd} 1.112u 0 7u 0 7.001u {vdd} 9.1u {vdd} 9.101u 0)
 
 .csparam corner_temp={corner_temp}
+* KLU instead of the default sparse solver: at ss, 3.0 V and 125 C the default solver spent 140 of
+* 160 s factoring the core's matrix, which KLU does in under a second with the same iterations
+.options klu
+
 .control
 set num_threads=1
-foreach t -25 50 125
+foreach t -25 35 95 125
   option temp=$t
   op
   let offset = v(vref) - v(vfilt)

@@ -15,9 +15,13 @@ bib ib_probe 0 v=exp((v(xcore.xloops.vd2)-v(vunit))/(8.617333e-5*(temper+273.15)
 
 .save v(vdd) v(xcore.xloops.vd1) v(xcore.xloops.vd2) v(xcore.v1) v(xcore.vbg) v(vfilt) v(good_hv)
 + v(ib_probe) i(vibuf)
+* KLU instead of the default sparse solver: at ss, 3.0 V and 125 C the default solver spent 140 of
+* 160 s factoring the core's matrix, which KLU does in under a second with the same iterations
+.options klu
+
 .control
 set num_threads=1
-foreach t -25 50 125
+foreach t -25 35 95 125
   option temp=$t
   tran 20n 40u
   if length(time) < 100

@@ -177,13 +177,13 @@ proc fit::core_point {path temperature} {
     return $point
 }
 
-# vbg = VD2 + g Delta VD, each a quadratic in temperature
+# vbg = VD2 + g Delta VD, each a polynomial through the points, at most a cubic
 proc fit::core {points center} {
     set temperatures {}
     foreach point $points {
         lappend temperatures [dict get $point temperature]
     }
-    set order [expr {min(2, [llength $points] - 1)}]
+    set order [expr {min(3, [llength $points] - 1)}]
     set result {}
     foreach {name key} {vd2 vd2 dvd dvd gain gain ibuf ibuf} {
         set values {}

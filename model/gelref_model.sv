@@ -7,22 +7,26 @@
 //     ) reference (...);
 // The defaults are the model bench's fit at the typical corner.
 module gelref_model #(
-    // core, polynomials in (temp - temp_center)
+    // core, cubics in (temp - temp_center)
     parameter real temp_center = 27.0,
     parameter real vd2_0 = 0.5915,
     parameter real vd2_1 = -1.58e-3,
     parameter real vd2_2 = -5.5e-7,
+    parameter real vd2_3 = 0.0,
     parameter real dvd_0 = 55.01e-3,
     parameter real dvd_1 = 0.193e-3,
     parameter real dvd_2 = 5.5e-8,
+    parameter real dvd_3 = 0.0,
     parameter real gain_0 = 7.653,
     parameter real gain_1 = 2.87e-3,
     parameter real gain_2 = -9.4e-6,
+    parameter real gain_3 = 0.0,
 
     // buffer offset vref - vfilt in fast mode, and its change in low power
     parameter real offset_0 = 0.13e-3,
     parameter real offset_1 = 0.21e-6,
     parameter real offset_2 = 0.0,
+    parameter real offset_3 = 0.0,
     parameter real lp_offset = -0.042e-3,
 
     // filter and start-up
@@ -65,14 +69,15 @@ module gelref_model #(
     assign vref = vref_state;
     assign good = good_state;
 
-    function automatic real quadratic(input real c0, input real c1, input real c2, input real t);
+    function automatic real cubic(input real c0, input real c1, input real c2, input real c3, input real t);
         real x;
         x = t - temp_center;
-        return c0 + c1 * x + c2 * x * x;
+        return c0 + x * (c1 + x * (c2 + x * c3));
     endfunction
 
     function automatic real core_vbg(input real t);
-        return quadratic(vd2_0, vd2_1, vd2_2, t) + quadratic(gain_0, gain_1, gain_2, t) * quadratic(dvd_0, dvd_1, dvd_2, t);
+        return cubic(vd2_0, vd2_1, vd2_2, vd2_3, t)
+            + cubic(gain_0, gain_1, gain_2, gain_3, t) * cubic(dvd_0, dvd_1, dvd_2, dvd_3, t);
     endfunction
 
     // one step of a slew-limited single pole, exact for the linear part
@@ -123,7 +128,7 @@ module gelref_model #(
         load = kick ? (c_dec + c_kick) / c_dec : 1.0;
         slew = (fast ? slew_fast : slew_lp) / load;
         tau = (fast ? tau_fast : tau_lp) * load;
-        target = vfilt + quadratic(offset_0, offset_1, offset_2, temp) + (fast ? 0.0 : lp_offset);
+        target = vfilt + cubic(offset_0, offset_1, offset_2, offset_3, temp) + (fast ? 0.0 : lp_offset);
         if (running)
             vref_state = follow(vref_state, target, slew, tau, time_step);
         else

@@ -11,6 +11,10 @@ vhold hold_drive 0 pulse({vdd} 0 39.998u 1n 1n 120n 125n 10)
 vconn conn_drive 0 pulse(0 {vdd} 40u 1n 1n 110n 125n 10)
 
 .save v(vref) v(conn) v(ib_probe)
+* KLU instead of the default sparse solver: at ss, 3.0 V and 125 C the default solver spent 140 of
+* 160 s factoring the core's matrix, which KLU does in under a second with the same iterations
+.options klu
+
 .control
 set num_threads=1
 

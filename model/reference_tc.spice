@@ -7,6 +7,10 @@ rsup supply vdd 1
 vfast fast_drive 0 {vddd}
 
 .save v(vref) v(ib_probe)
+* KLU instead of the default sparse solver: at ss, 3.0 V and 125 C the default solver spent 140 of
+* 160 s factoring the core's matrix, which KLU does in under a second with the same iterations
+.options klu
+
 .control
 set num_threads=1
 foreach t -25 -10 5 20 35 50 65 80 95 110 125

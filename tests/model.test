@@ -36,7 +36,7 @@ proc reference {temperatures} {
     lmap t $temperatures {expr {[true_vd2 $t] + [true_gain $t] * [true_dvd $t]}}
 }
 
-set fitTemperatures {-25 50 125}
+set fitTemperatures {-25 35 95 125}
 set tcTemperatures {-25 -10 5 20 35 50 65 80 95 110 125}
 
 # polynomials
@@ -46,6 +46,12 @@ test polyfit-quadratic {a quadratic is recovered from five points} -body {
     set ys [lmap x $xs {expr {1.2 - 2e-3 * ($x - 27) + 5e-6 * ($x - 27) ** 2}}]
     lmap c [fit::polyfit $xs $ys 2 27] {format %.4g $c}
 } -result {1.2 -0.002 5e-06}
+
+test polyfit-cubic {a cubic through four points is exact} -body {
+    set xs {-25 35 95 125}
+    set ys [lmap x $xs {expr {1.0 + 1e-4 * $x - 2e-6 * $x ** 2 + 3e-8 * $x ** 3}}]
+    lmap c [fit::polyfit $xs $ys 3] {format %.4g $c}
+} -result {1 0.0001 -2e-06 3e-08}
 
 test polyfit-line {a line through two points} -body {
     lmap c [fit::polyfit {0 10} {1 3} 1] {format %.6g $c}
@@ -61,7 +67,7 @@ test polyfit-garbled {a value that is not a number is refused} -body {
 
 # the core from its power-ups
 
-test core-recovered {vbg fitted at -25, 50 and 125 C agrees within 0.2 mV at all eleven temperatures} -body {
+test core-recovered {vbg fitted at -25, 35, 95 and 125 C agrees within 0.2 mV at all eleven temperatures} -body {
     set points [lmap t $fitTemperatures {fit::core_point [core_record core_$t.txt $t] $t}]
     set core [fit::core $points 27]
     lassign [fit::worst_difference $tcTemperatures [modelled $core $tcTemperatures] [reference $tcTemperatures]] - worst
