@@ -9,31 +9,31 @@
 module gelref_model #(
     // core, cubics in (temp - temp_center)
     parameter real temp_center = 27.0,
-    parameter real vd2_0 = 0.5915,
-    parameter real vd2_1 = -1.58e-3,
-    parameter real vd2_2 = -5.5e-7,
-    parameter real vd2_3 = 0.0,
-    parameter real dvd_0 = 55.01e-3,
-    parameter real dvd_1 = 0.193e-3,
-    parameter real dvd_2 = 5.5e-8,
-    parameter real dvd_3 = 0.0,
-    parameter real gain_0 = 7.653,
-    parameter real gain_1 = 2.87e-3,
-    parameter real gain_2 = -9.4e-6,
-    parameter real gain_3 = 0.0,
+    parameter real vd2_0 = 0.5916,
+    parameter real vd2_1 = -1.586e-3,
+    parameter real vd2_2 = -5.94e-7,
+    parameter real vd2_3 = 7.3e-10,
+    parameter real dvd_0 = 55.06e-3,
+    parameter real dvd_1 = 0.1906e-3,
+    parameter real dvd_2 = 1.88e-8,
+    parameter real dvd_3 = 6.0e-10,
+    parameter real gain_0 = 7.656,
+    parameter real gain_1 = 2.76e-3,
+    parameter real gain_2 = -1.11e-5,
+    parameter real gain_3 = 2.7e-8,
 
     // buffer offset vref - vfilt in fast mode, and its change in low power
-    parameter real offset_0 = 0.13e-3,
-    parameter real offset_1 = 0.21e-6,
-    parameter real offset_2 = 0.0,
+    parameter real offset_0 = 0.128e-3,
+    parameter real offset_1 = 0.20e-6,
+    parameter real offset_2 = 0.94e-9,
     parameter real offset_3 = 0.0,
     parameter real lp_offset = -0.042e-3,
 
     // filter and start-up
     parameter real filter_tau = 2810.0,
     parameter real bypass_tau = 200.0,
-    parameter real vdd_run = 2.48,
-    parameter real good_delay = 15030.0,
+    parameter real vdd_run = 2.49,
+    parameter real good_delay = 14500.0,
 
     // buffer, slew rates in V/ns and time constants in ns with c_dec alone
     parameter real slew_fast = 6.1e-3,
