@@ -74,12 +74,19 @@ proc bench::main {} {
     # core from its power-ups
     simulate model/core_powerup.spice core_powerup
     set points {}
+    set refused {}
     foreach temperature $fit_temperatures {
-        set point [fit::core_point [file join $folder core_$temperature.txt] $temperature]
+        if {[catch {fit::core_point [file join $folder core_$temperature.txt] $temperature} point]} {
+            lappend refused $point
+            continue
+        }
         note [format "core at %4g C: VD2 %.5f V, Delta VD %.3f mV, g %.4f, vbg %.5f V, Ib %.3f uA" \
             $temperature [dict get $point vd2] [expr {[dict get $point dvd] * 1e3}] [dict get $point gain] \
             [dict get $point vbg] [dict get $point ib]]
         lappend points $point
+    }
+    if {[llength $refused] > 0} {
+        error [join $refused \n]
     }
     set core [fit::core $points $temp_center]
     set vbg_values [lmap point $points {dict get $point vbg}]
