@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# The model bench: fits gelref_model at one corner from simulations of the core and the buffer,
-# then compares it with the whole reference over temperature and over the kicks of a conversion.
+# command of the model bench; run by signoff at each corner
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here deck.tcl]

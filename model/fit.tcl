@@ -1,6 +1,5 @@
-# Fitting of the real-number model from simulations of the blocks, and its comparison with the
-# whole reference. Each procedure raises an error rather than return a figure from a missing,
-# garbled or implausible record.
+# Each procedure raises an error rather than return a figure from a missing, garbled or
+# implausible record.
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
