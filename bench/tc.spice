@@ -35,7 +35,8 @@ foreach t -25 -10 5 20 35 50 65 80 95 110 125
 end
 
 setplot new
-compose temperature values -25 -10 5 20 35 50 65 80 95 110 125
+* a list starting "-25 -10" is read as one expression, -35, so the scale is composed by step
+compose temperature start=-25 stop=125 step=15
 compose vref values $vref_list
 compose ib values $ib_list
 if length(vref) < 11

@@ -79,9 +79,9 @@ proc bench::main {} {
             lappend refused $point
             continue
         }
-        note [format "core at %4g C: VD2 %.5f V, Delta VD %.3f mV, g %.4f, vbg %.5f V, Ib %.3f uA" \
-            $temperature [dict get $point vd2] [expr {[dict get $point dvd] * 1e3}] [dict get $point gain] \
-            [dict get $point vbg] [dict get $point ib]]
+        note [format "core at %4g C: VD2 %.5f V, Delta VD %.3f mV (%.4f of VT ln 8), g %.4f, vbg %.5f V, Ib %.3f uA" \
+            $temperature [dict get $point vd2] [expr {[dict get $point dvd] * 1e3}] [dict get $point ideal_ratio] \
+            [dict get $point gain] [dict get $point vbg] [dict get $point ib]]
         lappend points $point
     }
     if {[llength $refused] > 0} {
@@ -184,10 +184,13 @@ proc bench::main {} {
     foreach column [lrange $columns 1 end] {
         lappend modelled [measure::mean $column]
     }
+    set handle [open [file join $folder tc_compare.txt] w]
     foreach temperature $tc_temperatures value $modelled expected $reference {
         note [format "%4g C: model %.5f V, transistors %.5f V, difference %+.3f mV" \
             $temperature $value $expected [expr {($value - $expected) * 1e3}]]
+        puts $handle "$temperature $value $expected"
     }
+    close $handle
     lassign [fit::worst_difference $tc_temperatures $modelled $reference] worst_temperature worst
     figure vref_error_mv [expr {$worst * 1e3}]
     figure vref_error_temp_c $worst_temperature

@@ -52,15 +52,47 @@ proc deck::subcircuit {path name} {
     error "deck: no subcircuit $name in $path"
 }
 
+# names of the subcircuits that a file defines
+proc deck::defined {path} {
+    set names {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    return $names
+}
+
+# the deck's own copies of the cells that the sign-off's netlist holds are left out, as signoff
+# does for a plain deck, so that the drawn and extracted ones are simulated
+proc deck::without {text names} {
+    set lines {}
+    set skipping 0
+    foreach line [split $text \n] {
+        if {!$skipping && [regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && [string tolower $name] in $names} {
+            set skipping 1
+        }
+        if {$skipping} {
+            if {[regexp -nocase {^\s*\.ends} $line]} {
+                set skipping 0
+            }
+            continue
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # parameters is a dict of .param names and values
 proc deck::assemble {source target header netlist {parameters {}}} {
     variable root
     set body [expand [file join $root $source]]
     set title [lindex [split $body \n] 0]
-    set rest [join [lrange [split $body \n] 1 end] \n]
+    set cells [defined $netlist]
+    set rest [without [join [lrange [split $body \n] 1 end] \n] $cells]
 
     set text [list $title [read_file $header] ".include $netlist"]
-    if {[regexp -nocase {\msg13g2_buf_1\M} $rest]} {
+    if {"sg13g2_buf_1" ni $cells && [regexp -nocase {\msg13g2_buf_1\M} $rest]} {
         global env
         set kit [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
         lappend text [subcircuit [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] sg13g2_buf_1]

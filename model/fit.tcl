@@ -156,22 +156,29 @@ proc fit::averages {path names from to} {
     return $result
 }
 
-# a power-up of the core, refused unless Delta VD lies within the tolerance of VT ln 8 and Ib runs
+# a power-up of the core, refused unless Delta VD lies within the tolerance of the diode law at
+# an 8:1 density and Ib runs. The law is read from two lone units at 62.5 nA and 7.8 nA in the same
+# run, because the kit's npn13G2 gives 1.5% (-25 C) to 4.4% (125 C) more than VT ln 8 at every
+# corner, and against VT ln 8 itself every point above about 53 C would be refused.
 proc fit::core_point {path temperature} {
     variable dvd_tolerance
     variable running_ib_ua
-    set point [averages $path {vdd vd1 vd2 v1 vbg vfilt good ib ibuf} 38e-6 40e-6]
+    set point [averages $path {vdd vd1 vd2 v1 vbg vfilt good ib ibuf law} 38e-6 40e-6]
     set dvd [expr {[dict get $point vd2] - [dict get $point vd1]}]
-    set ideal [expr {[thermal_voltage $temperature] * log(8.0)}]
-    if {abs($dvd / $ideal - 1.0) > $dvd_tolerance} {
-        error [format "fit: point at %g C refused, Delta VD %.2f mV against VT ln 8 = %.2f mV (%+.1f%%)" \
-            $temperature [expr {$dvd * 1e3}] [expr {$ideal * 1e3}] [expr {($dvd / $ideal - 1.0) * 100}]]
+    set law [dict get $point law]
+    if {$law <= 0.0} {
+        error [format "fit: point at %g C refused, the lone units give no Delta VD (%.2f mV)" $temperature [expr {$law * 1e3}]]
+    }
+    if {abs($dvd / $law - 1.0) > $dvd_tolerance} {
+        error [format "fit: point at %g C refused, Delta VD %.2f mV against the diodes' %.2f mV at 8:1 (%+.1f%%)" \
+            $temperature [expr {$dvd * 1e3}] [expr {$law * 1e3}] [expr {($dvd / $law - 1.0) * 100}]]
     }
     if {[dict get $point ib] < $running_ib_ua} {
         error [format "fit: point at %g C refused, Ib %.3f uA is not running" $temperature [dict get $point ib]]
     }
     dict set point temperature $temperature
     dict set point dvd $dvd
+    dict set point ideal_ratio [expr {$dvd / ([thermal_voltage $temperature] * log(8.0))}]
     dict set point gain [expr {([dict get $point vbg] - [dict get $point vd2]) / $dvd}]
     return $point
 }

@@ -42,7 +42,7 @@ set lines {}
 foreach corner $corners {
     set colour [dict get $colours $corner]
     lappend lines "'[run_file tc $corner tc.txt]' using 1:(\$2*1000) with linespoints lc rgb '$colour' pt 7 ps 0.6 title '$corner, extracted'"
-    lappend lines "'[run_file model $corner model_tc.txt]' using 1:(\$2*1000) with lines lc rgb '$colour' dt 2 title '$corner, model'"
+    lappend lines "'[run_file model $corner tc_compare.txt]' using 1:(\$2*1000) with lines lc rgb '$colour' dt 2 title '$corner, model'"
 }
 plot vref_temperature "set xlabel 'temperature (C)'\nset ylabel 'vref (mV)'\nset key bottom center\nplot [join $lines {, }]"
 

@@ -176,8 +176,16 @@ proc mode {} {
 }
 
 # temperature sweep of vref
+# the box coefficient over the eleven temperatures from -25 to 125 C, and no fewer
 proc tc {} {
     lassign [measure::read_columns [file join [folder] tc.txt]] temperatures vref
+    set expected {}
+    for {set temperature -25} {$temperature <= 125} {incr temperature 15} {
+        lappend expected $temperature
+    }
+    if {[lmap value $temperatures {expr {round($value)}}] ne $expected} {
+        error "tc: temperatures $temperatures, expected $expected"
+    }
     figure tc_ppm [measure::box_tc $temperatures $vref]
 }
 

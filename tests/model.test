@@ -1,6 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. model fit.tcl]
+source [file join [file dirname [info script]] .. model deck.tcl]
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
@@ -10,7 +11,7 @@ proc true_dvd {t} {expr {55.0e-3 * ($t + 273.15) / 300.15}}
 proc true_gain {t} {expr {7.65 + 2.9e-3 * ($t - 27) - 9.4e-6 * ($t - 27) ** 2}}
 
 # a power-up record of the core as the model bench writes it, flat over its last 2 us
-proc core_record {name t {gain_factor 1.0} {ib 1.0} {vd1_shift 0.0}} {
+proc core_record {name t {gain_factor 1.0} {ib 1.0} {vd1_shift 0.0} {law_factor 1.0}} {
     set vd2 [true_vd2 $t]
     set vd1 [expr {$vd2 - [true_dvd $t] + $vd1_shift}]
     set vbg [expr {$vd2 + $gain_factor * [true_gain $t] * [true_dvd $t]}]
@@ -18,7 +19,7 @@ proc core_record {name t {gain_factor 1.0} {ib 1.0} {vd1_shift 0.0}} {
     set lines {}
     foreach time {0.0 37e-6 38e-6 39e-6 40e-6} {
         set row {}
-        foreach value [list 3.3 $vd1 $vd2 $v1 $vbg $vbg 3.3 $ib -1e-6] {
+        foreach value [list 3.3 $vd1 $vd2 $v1 $vbg $vbg 3.3 $ib -1e-6 [expr {$law_factor * [true_dvd $t]}]] {
             lappend row $time [expr {$time == 0.0 ? 0.0 : $value}]
         }
         lappend lines [join $row " "]
@@ -86,9 +87,22 @@ test core-gain-recovered {the cells' gain at 27 C is recovered} -body {
     format %.3f [fit::polyval [dict get [fit::core $points 27] gain] 27 27]
 } -result 7.650
 
-test core-dvd-refused {a point whose Delta VD is 5 mV off VT ln 8 is refused} -body {
+test core-dvd-refused {a point whose Delta VD is 5 mV off the diodes' own is refused} -body {
     fit::core_point [core_record core_50.txt 50 1.0 1.0 5e-3] 50
 } -returnCodes error -match glob -result {*refused*Delta VD*}
+
+test core-dvd-law {Delta VD 4.4% above VT ln 8 is taken when the lone units give the same} -body {
+    set point [fit::core_point [core_record core_125.txt 125 1.0 1.0 [expr {-0.044 * [true_dvd 125]}] 1.044] 125]
+    format %.3f [expr {[dict get $point dvd] / [true_dvd 125]}]
+} -result 1.044
+
+test core-dvd-law-refused {Delta VD at VT ln 8 is refused when the lone units give 4.4% more} -body {
+    fit::core_point [core_record core_125.txt 125 1.0 1.0 0.0 1.044] 125
+} -returnCodes error -match glob -result {*refused*diodes*}
+
+test core-law-missing {a record whose lone units give no Delta VD is refused} -body {
+    fit::core_point [core_record core_50.txt 50 1.0 1.0 0.0 0.0] 50
+} -returnCodes error -match glob -result {*lone units give no*}
 
 test core-ib-refused {a point where Ib does not run is refused} -body {
     fit::core_point [core_record core_50.txt 50 1.0 0.2] 50
@@ -107,7 +121,7 @@ test core-truncated {a record with a short last line is an error} -body {
 } -returnCodes error -match glob -result {*fields*}
 
 test core-short-record {a record that ends before the averaging window is an error} -body {
-    set path [makeFile "0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0\n1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1" short.txt]
+    set path [makeFile "0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0\n1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1 1e-6 1" short.txt]
     fit::core_point $path 27
 } -returnCodes error -match glob -result {*before*}
 
@@ -207,5 +221,15 @@ test overrides-written {overrides are written as an instance's parameter list} -
 test overrides-garbled {a parameter that is not a number is refused} -body {
     fit::write_overrides [file join [temporaryDirectory] refused.svh] {gain_0 {}}
 } -returnCodes error -match glob -result {*not a number*}
+
+# decks
+
+test deck-without {a cell that the netlist holds is left out of the deck, others stay} -body {
+    deck::without ".subckt gelref vdd vss\nx1 a b core\n.ends gelref\n.subckt core a b\nr1 a b 1k\n.ends core\nvdd vdd 0 3.3" {gelref}
+} -result ".subckt core a b\nr1 a b 1k\n.ends core\nvdd vdd 0 3.3"
+
+test deck-defined {the subcircuits of a netlist are found whatever their case} -body {
+    deck::defined [makeFile ".SUBCKT Gelref vdd vss\n.ends\n* .subckt old\n.subckt c_dec vref vss\n.ends" netlist.spice]
+} -result {gelref c_dec}
 
 cleanupTests

@@ -266,6 +266,28 @@ test post-startup-early {good that rises before the arrival reads a larger error
     list [expr {abs([value_of $text release_us] - 15.0) < 0.02}] [expr {[value_of $text good_error_pct] > 5}]
 } -result {1 1}
 
+proc tc_record {path temperatures} {
+    set handle [open $path w]
+    foreach temperature $temperatures {
+        puts $handle [format "%.10e %.10e" $temperature [expr {1.013 + 2e-7 * ($temperature - 50) ** 2}]]
+    }
+    close $handle
+}
+
+test post-tc-known {a parabola over -25 to 125 C gives its box coefficient} -setup {
+    set folder [makeDirectory tc_known]
+    tc_record [file join $folder tc.txt] {-25 -10 5 20 35 50 65 80 95 110 125}
+} -body {
+    format %.1f [value_of [run_post tc $folder] tc_ppm]
+} -result [format %.1f [expr {(2e-7 * 75 ** 2) / (1.013 + 2e-7 * 75 ** 2 / 2) / 150 * 1e6}]]
+
+test post-tc-merged {a record whose first two temperatures ran together is refused} -setup {
+    set folder [makeDirectory tc_merged]
+    tc_record [file join $folder tc.txt] {-35 5 20 35 50 65 80 95 110 125}
+} -body {
+    run_post tc $folder
+} -returnCodes error -match glob -result {*expected -25 -10 5*}
+
 test post-startup-never {a record where good never rises is refused} -setup {
     set folder [makeDirectory startup_never]
     startup_record [file join $folder startup.txt] 100.0
