@@ -122,8 +122,10 @@ proc bench::main {} {
 
     set filter_offsets [lmap filtered $vfilt input $vbg_block {expr {$filtered - $input}}]
     set filter_tau [fit::decay $times $filter_offsets 14.1e-6 16e-6]
-    set filter_fall [fit::mode_step $times $filter_offsets [lindex $falls 0] $filter_tau]
-    set filter_rise [fit::mode_step $times $filter_offsets [lindex $rises 0] $filter_tau]
+    # read 600 ns after the edge, once the buffer's own recovery is over; at 150 ns the rise of
+    # fast still showed -0.76 mV, of which -0.16 mV stayed on c_filt
+    set filter_fall [fit::mode_step $times $filter_offsets [lindex $falls 0] $filter_tau 600e-9]
+    set filter_rise [fit::mode_step $times $filter_offsets [lindex $rises 0] $filter_tau 600e-9]
 
     # steps of vref against vfilt at the changes of fast, and the low-power offset
     set buffer_offsets [lmap output $vref filtered $vfilt {expr {$output - $filtered}}]
