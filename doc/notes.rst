@@ -155,3 +155,43 @@ The table compares, at tt, the sign-off run of commit fea2a72 (the core's five l
      - 0.016 mV
 
 The largest losses are 9 degrees of cell 1's phase margin, from the wiring on x1 and v1 in the drawn gain cells, and 0.5 us of start-up with four times the error while good is high. The extracted core draws 0.7 uA more in low-power mode, which leaves 1.4 uA below the 60 uA row. On the schematics pm_buffer's operating point did not converge at tt with the 20 GOhm leaks that converge on the extracted core, so that row has no schematic figure.
+
+Drawn output stage
+------------------
+
+The buffer is drawn in five rows of unit fingers (37119 um2), the level shifter in two rows (2707 um2) and c_dec as four 40.8 um plates in two rows (10087 um2). With the first drawn buffer the mode bench read a switch time of 5154 ns at tt and 35 fC drawn from c_filt at each toggle. The extracted netlist held 10.2 fF between fast_hvb and vinp, whose trunks ran side by side, and 10.2 fF times 3.3 V is the measured charge. The rows were reordered so that the pair's row comes last, which leaves less than 0.6 fF between the two nets, 2.5 fC a toggle and 431 ns at tt. In the drawn level shifter 7.5 fF between fast_hvb and good made good glitch when fast changed, and good now has its track between goodb and vss.
+
+The schematic draws the buffer's large devices as 2 um fingers (340 um as ng=170), while the layout splits them into pieces of 17 to 25 um. LVS merges both, but the model's narrow-width terms shift the mirror ratios, so the extracted buffer draws 14 uA less in fast mode and its low-power kick settles in 556 ns rather than 519 ns at tt.
+
+Whole reference
+---------------
+
+The assembly script places the drawn leaves in two rows around one routing channel: ptat_loop, npn_array and gain_cells below it, the level shifter, start-up, filter, buffer and c_dec above it and turned over, so that every leaf's port trunks face the channel. Each net between leaves has one metal4 track in the channel, the supplies 3 um wide, and metal3 risers from the trunks. The core's leaves sit directly in the top cell of netlist/gelref.spice, so that a bench probes the same names (xdut.vd2, xdut.vbg) in the schematic and in the flat extracted assembly. The assembly measures 406770 um2, most of it the space between leaves of unequal height.
+
+The noise bench opened the core at the loop-gain benches' break points, which the assembly does not have. It now takes the noise of the whole reference with every loop closed, from node sets on the top cell's nets (342.0 uV at tt with the leaves extracted, 342.2 uV on the assembly, against 343 uV with the loops opened). The loop-gain benches keep the extracted leaves.
+
+Temperature scale of the tc bench
+---------------------------------
+
+ngspice reads the list "-25 -10 5 ..." of a compose command as one expression, so the tc bench's first temperature was -35 C, every value of vref sat one step lower than its temperature and the 125 C point was dropped. The box coefficient was therefore printed over the wrong span and without the hottest point (26.8, 45.9 and 20.6 ppm/C before, 37.6, 62.6 and 23.4 ppm/C on the eleven true points at tt, slow_cold and fast_hot). The scale is now composed by step, and the post script refuses a record whose temperatures are not the eleven from -25 to 125 C. The model bench's comparison found it, because its reference at 125 C did not match the tc bench's largest value.
+
+Model
+-----
+
+The model computes vbg = VD2 + g ΔVD with each term a cubic in temperature, filters it with one pole, and drives vref through a slew-limited single pole in each mode. A kick shares the charge of c_dec with 1 pF at once, and a change of fast steps vref and vfilt by the amounts found in the buffer's block run. The model bench fits the core from power-ups at -25, 35, 95 and 125 C, so the comparison at the tc bench's eleven temperatures is made mostly at points the fit never saw.
+
+The fit first refused every point above about 53 C. The kit's npn13G2 gives ΔVD 1.5% above VT ln 8 at -25 C and 4.4% above at 125 C, the same at every corner, because of its emission coefficient and its leakage when hot (the drawn array's npn_ratio row shows the same). Each point is now checked against the ΔVD of two lone units at 62.5 and 7.8 nA in the same run, within 3%, which still refuses a loop whose branches carry unequal currents. A fit through -25 and 50 C alone missed the reference by 9 mV at 125 C, and a quadratic through three points by 1.4 to 1.8 mV, so the cubic through four points is kept (0.45 to 0.68 mV).
+
+The first fit read the filter's step at a mode change 150 ns after the edge, while the buffer was still recovering, and gave -0.76 mV for a rise of fast where -0.19 mV stays on c_filt. The controller's testbench then failed 21 checks after back-to-back requests, because the model's steps added up over each pair of changes. The step is now read 600 ns after the edge, and the testbench passes.
+
+Mode controller
+---------------
+
+The controller synchronises good with two flip-flops and runs one counter for both waits (POWERUP_CYCLES = 600, SWITCH_CYCLES = 100). After good rises, vref takes 6.4, 1.3 and 7.5 us to stay within 0.5 mV at tt, slow_cold and fast_hot, and 600 cycles at 50 MHz (12 us) leave about 4.5 us over the worst of them. After a dip of vdd to 1.5 V the transistors bring vref within 0.5 mV 5.8 us after good returns at tt.
+
+In the mode bench the controller runs in Icarus through d_cosim. The adc_bridge's band between its low and high thresholds sends 0, x and 1 at every clock edge, and Verilog counts 0 to x and x to 1 as two rising edges, so ready first rose after half its count. The bridge now has a single threshold at vddd/2. When vdd falls, the model's vref falls at once, while ready stays high for the two clock edges of the synchroniser. The testbench counts those two edges apart (dip_lag_edges) and fails a ready that is still high on the third.
+
+good on a fast supply ramp
+--------------------------
+
+On a 1 us supply ramp good rises for about 30 ns near 0.35 us with vref still at zero. A bench that saved good_hv and byp on the extracted leaves showed the cause: byp lags vdd below about 1.2 V because of its load (the bypass device's gate and its wiring), so the start-up's last inverter lifts good_hv to 0.72 V, past the level shifter's threshold. On the schematics good_hv peaks at 0.27 V, which is why they pass. A weaker pull-up on good_hv (0.5/8 um for 2/1 um) removed the glitch but slowed good_hv's edge when the bypass opens, so the bypass dummies no longer cancelled its charge. vref then dipped 8 mV at the release (good_valid 1.0% at tt and 1.75% at fast_hot), and the change was undone. Gating good on a sense of vdd in the level shifter, or a faster byp at low supply, are the next steps.
