@@ -102,7 +102,7 @@ proc bench::main {} {
     simulate model/buffer_block.spice buffer_block $parameters
     set offsets {}
     foreach temperature $fit_temperatures {
-        lassign [fit::read_columns [file join $folder buffer_offset_$temperature.txt]] - offset
+        lassign [measure::read_columns [file join $folder buffer_offset_$temperature.txt]] - offset
         if {[llength $offset] != 1} {
             error "bench: buffer_offset_$temperature.txt holds [llength $offset] values, expected one"
         }
@@ -110,7 +110,7 @@ proc bench::main {} {
     }
     set offset [fit::polyfit $fit_temperatures $offsets [expr {min(3, [llength $offsets] - 1)}] $temp_center]
 
-    lassign [fit::read_columns [file join $folder buffer_steps.txt]] times vref - vfilt - vbg_block - fast - connect
+    lassign [measure::read_columns [file join $folder buffer_steps.txt]] times vref - vfilt - vbg_block - fast - connect
     set kicks [measure::rising_edges $times $connect [expr {$vdd / 2.0}]]
     set falls [measure::falling_edges $times $fast [expr {[tcl::mathfunc::max {*}$fast] / 2.0}]]
     set rises [measure::rising_edges $times $fast [expr {[tcl::mathfunc::max {*}$fast] / 2.0}]]
@@ -178,7 +178,7 @@ proc bench::main {} {
 
     # the model at the same temperatures
     icarus tc_tb [dict create vdd_level $vdd]
-    set columns [fit::read_columns [file join $folder model_tc.txt]]
+    set columns [measure::read_columns [file join $folder model_tc.txt]]
     if {[llength $columns] != [llength $tc_temperatures] + 1} {
         error "bench: model_tc.txt has [llength $columns] columns, expected [expr {[llength $tc_temperatures] + 1}]"
     }
@@ -199,7 +199,7 @@ proc bench::main {} {
 
     # ten kicks, transistors against the model
     simulate model/reference_kicks.spice reference_kicks
-    lassign [fit::read_columns [file join $folder reference_kicks.txt]] times vref - connect
+    lassign [measure::read_columns [file join $folder reference_kicks.txt]] times vref - connect
     set edges [measure::rising_edges $times $connect [expr {$vdd / 2.0}]]
     if {[llength $edges] != 10} {
         error "bench: the transistors' record holds [llength $edges] kicks, expected ten"
@@ -207,7 +207,7 @@ proc bench::main {} {
     set transistor_errors [fit::kick_errors $times $vref $edges]
 
     icarus kicks_tb [dict create vdd_level $vdd temperature $corner_temp]
-    lassign [fit::read_columns [file join $folder model_kicks.txt]] times vref kick
+    lassign [measure::read_columns [file join $folder model_kicks.txt]] times vref kick
     set edges [measure::rising_edges $times $kick 0.5]
     if {[llength $edges] != 10} {
         error "bench: the model's record holds [llength $edges] kicks, expected ten"

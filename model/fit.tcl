@@ -17,48 +17,6 @@ proc fit::number {value {what value}} {
     return $value
 }
 
-# columns of a wrdata file; measure::read_columns copies a column for every value, which takes
-# most of a minute on the buffer's record
-proc fit::read_columns {path} {
-    if {![file readable $path]} {
-        error "fit: cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set width -1
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {$width < 0} {
-            set width [llength $fields]
-        } elseif {[llength $fields] != $width} {
-            error "fit: $path line $lineNumber has [llength $fields] fields, expected $width"
-        }
-        set index 0
-        foreach field $fields {
-            if {![string is double -strict $field] || $field != $field} {
-                error "fit: $path line $lineNumber: '$field' is not a number"
-            }
-            lappend column($index) $field
-            incr index
-        }
-    }
-    if {$width < 2} {
-        error "fit: $path holds no data"
-    }
-    set columns {}
-    for {set index 0} {$index < $width} {incr index} {
-        lappend columns $column($index)
-    }
-    return $columns
-}
-
 # least-squares polynomial in (x - center), lowest order first
 proc fit::polyfit {xs ys order {center 0.0}} {
     foreach value [concat $xs $ys] {
@@ -134,7 +92,7 @@ proc fit::thermal_voltage {temperature} {
 
 # mean of each column over [from, to] of a wrdata file with the given column names
 proc fit::averages {path names from to} {
-    set columns [read_columns $path]
+    set columns [measure::read_columns $path]
     if {[llength $columns] != 2 * [llength $names]} {
         error "fit: $path has [llength $columns] columns, expected [expr {2 * [llength $names]}]"
     }
@@ -204,7 +162,7 @@ proc fit::core {points center} {
 # supply level where Ib first reaches its running value, and the delay from there to good
 proc fit::startup {path} {
     variable running_ib_ua
-    lassign [read_columns $path] times vdd - - - - - - - - - - - good - ib
+    lassign [measure::read_columns $path] times vdd - - - - - - - - - - - good - ib
     set start [lindex [measure::rising_edges $times $ib $running_ib_ua] 0]
     if {$start eq ""} {
         error "fit: Ib never reaches $running_ib_ua uA in $path"

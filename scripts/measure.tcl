@@ -14,35 +14,35 @@ proc measure::read_columns {path} {
     set text [read $handle]
     close $handle
 
-    set columns {}
+    # one list per column, appended in place; rewriting a list of lists copies it at every value
     set width -1
     set lineNumber 0
     foreach line [split $text \n] {
         incr lineNumber
-        set line [string trim $line]
-        if {$line eq ""} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
             continue
         }
-        set fields [regexp -all -inline {\S+} $line]
         if {$width < 0} {
             set width [llength $fields]
-            for {set index 0} {$index < $width} {incr index} {
-                lappend columns {}
-            }
         } elseif {[llength $fields] != $width} {
             error "measure: $path line $lineNumber has [llength $fields] fields, expected $width"
         }
         set index 0
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || $field != $field} {
                 error "measure: $path line $lineNumber: '$field' is not a number"
             }
-            lset columns $index [linsert [lindex $columns $index] end $field]
+            lappend column($index) $field
             incr index
         }
     }
     if {$width < 2} {
         error "measure: $path holds no data"
+    }
+    set columns {}
+    for {set index 0} {$index < $width} {incr index} {
+        lappend columns $column($index)
     }
     return $columns
 }
