@@ -107,24 +107,74 @@ In fast mode the buffer's folded legs carry about 300 uA and settle a kick withi
 Mode controller
 ---------------
 
-MODE_CONTROL
+mode_control runs on the ADC clock in the 1.2 V domain and is built from sg13g2 standard cells (80 cells after the stock OpenROAD flow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - ADC clock, up to 50 MHz
+   * - rst_n
+     - input
+     - reset, asserted asynchronously, released synchronously
+   * - fast_req
+     - input
+     - fast mode requested by the SAR logic
+   * - good
+     - input
+     - good of gelref, synchronised by two flip-flops
+   * - fast
+     - output
+     - to gelref's fast
+   * - ready
+     - output
+     - the ADC may convert
+
+fast follows fast_req one clock later. ready stays low until the synchronised good has been high for POWERUP_CYCLES (600), falls as soon as the synchronised good falls, and is low for SWITCH_CYCLES (100) after each change of fast. ready is also gated with fast_req == fast, so a requester that raises fast_req at one edge and samples ready at the next reads 0. When vdd fails, ready falls two clock edges after good, the latency of the synchroniser.
 
 Model
 -----
 
-MODEL
+model/gelref_model.sv is a real-number model with the ports vdd, temp, fast and kick (inputs) and vref and good (outputs). It computes vbg = VD2 + g ΔVD with each term a cubic in temperature, filters vbg with one pole, and drives vref through a slew-limited single pole in each mode. A kick shares the charge of c_dec with the 1 pF DAC capacitor at once, and a change of fast steps vref and vfilt as the drawn buffer does. good rises a fixed delay after vdd passes the level where the core runs, and falls when vdd drops below it. The parameters of each corner come from the model bench, which writes them as gelref_fit.svh, and the module's defaults are those of tt. Compared with the extracted reference at the eleven temperatures from -25 to 125 C, the model is within the figure given for model_error in the table above. The model does not follow the reference through a supply dip or a fast ramp, where it shows vref falling at once.
 
 Layout
 ------
 
-LAYOUT
+The whole reference is drawn in Magic from eight leaves and measures 406770 um2 (doc/layout_gelref.png). The npn array is a 12 by 12 common-centroid array of single-emitter units, 16 of Q2 among 128 of Q1, with a ring of dummies. The pairs of the PTAT loop, the gain cells and the buffer are split into halves or quarters in common centroid between dummies, and c_dec is four 40.8 um cap_cmim plates. The pins are labelled on metal4 at the left edge of the routing channel.
+
+.. image:: layout_gelref.png
 
 Curves
 ------
 
-PLOTS
+The curves are drawn by ``make plots`` from single ``signoff sim`` runs on the extracted assembly.
+
+.. image:: plot_vref_temperature.png
+
+vref against temperature at the three corners, with the model fitted at each corner.
+
+.. image:: plot_kick.png
+
+Error of vref after one 1 pF kick at tt, in fast and in low-power mode.
+
+.. image:: plot_noise.png
+
+Output noise density in fast mode at tt.
+
+.. image:: plot_startup.png
+
+vref and good on a 10 us supply ramp at the three corners.
 
 Limitations
 -----------
 
-LIMITS
+- On a supply ramp of 1 us good rises for about 30 ns near 0.35 us, while vref is still at zero.
+- When vdd dips, good stays high for a short time after vref has left its value (3.3% at tt).
+- At fast_hot on a 3.0 V supply the start-up takes 20.4 us, just over the 20 us of the other corners' row.
+- The temperature coefficient at slow_cold is above 40 ppm/C.
+- vref is untrimmed, and its sigma under mismatch is given in the table. A trim code is later work.
+- The noise is taken by .noise at the operating point, since ngspice has no periodic noise analysis.

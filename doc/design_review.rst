@@ -218,3 +218,73 @@ These came from benches that saved more nodes than the rows need, from .noise sp
      - Each leaf's script orders its tracks with the supplies between switching and quiet nets.
      - startup bench on the extracted core, rows startup and good_valid.
      - startup 18.2 to 18.7 us and good_valid 0.18 to 0.53%, met.
+
+Model, controller and the drawn whole reference
+-----------------------------------------------
+
+These came from the model bench, the controller's testbench, the mode bench with the controller in the loop, and the extracted output stage and assembly. The plan's case 15 of its second review (a model that could not fail) is case 27 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 10 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 27
+     - A model fitted from the gain bench and compared with it agrees by construction, because that bench defines g1 and g2 from the very voltages whose sum is vbg.
+     - Makes model_error void.
+     - The model bench fits VD2, ΔVD and g from power-ups of the core at -25, 35, 95 and 125 C, and the buffer from a block run, and compares the model with the whole extracted reference at the tc bench's eleven temperatures, seven of which the fit never saw.
+     - model bench at every corner, row model_error; tests/model.test (a gain off by 2 gives far more than 2 mV); the gain-mirror fault, which moves the fitted gain from 7.66 to 14.9 and fails tc.
+     - See the README's results table for model_error; the fault read tc 888 ppm/C at tt on a copy.
+   * - 28
+     - The fit's refusal of a point whose ΔVD is more than 3% from VT ln 8 refuses every point above about 53 C, because the kit's npn13G2 gives 1.5% (-25 C) to 4.4% (125 C) more at every corner. A fit below 53 C misses the reference by 9 mV at 125 C.
+     - Blocks model_error.
+     - Each point is checked within 3% against the ΔVD of two lone units at 62.5 and 7.8 nA in the same run, so a loop with unequal branch currents is still refused.
+     - tests/model.test, cases core-dvd-law, core-dvd-law-refused and core-dvd-refused; model bench at every corner.
+     - The four points lie within 0.2% of the lone units' ΔVD at tt.
+   * - 29
+     - The controller in the mode bench runs through d_cosim, and each clock edge is a breakpoint: 80,000 to 115,000 time points at tt against about 40,000 with a fixed fast, and the bench's time doubled (5 to 10 to 12 min).
+     - Risks the CI time.
+     - The clock starts at 36 us, after good, so that 43 us are clocked; the controller runs in no other analog bench and never on the 1 ms ramp.
+     - mode bench at every corner, rows switch_time, mode_kick and ready_valid.
+     - See the README's results table; the CI run's time is given there.
+   * - 30
+     - The adc_bridge's band between its two thresholds gives 0, x and 1 at every clock edge, and Verilog counts two rising edges, so ready rose after half its count.
+     - Would void the mode bench's controller.
+     - One threshold at vddd/2.
+     - mode bench, where ready rises 100 cycles (2.0 us) after each change of fast.
+     - ready_valid met in the mode bench.
+   * - 31
+     - When vdd falls, ready stays high for the two clock edges of good's synchroniser while the model's vref has already fallen.
+     - Misleads the ADC for 40 ns of a supply failure.
+     - None in the controller, which cannot see good sooner without an asynchronous path to the SAR logic. The testbench counts those two edges apart and fails a third.
+     - logic bench, figure dip_lag_edges (2) and row logic_failures.
+     - logic_failures 0.
+   * - 32
+     - In the first drawn buffer, 10.2 fF between the trunks of fast_hvb and vinp drew 34 fC from c_filt at each change of fast, and the switch took 5.2 us at tt.
+     - Blocks switch_time.
+     - Rows reordered so that the pair's row comes last, below 0.6 fF.
+     - mode bench at every corner on the extracted assembly, rows switch_time and ready_valid.
+     - switch_time 408 ns at tt in a single run.
+   * - 33
+     - The tc bench composed its temperature scale from a list that ngspice reads as "-35, 5, 20, ...", so the hottest point was dropped and the box coefficient read low.
+     - Hid a missed stretch row and part of tc's margin.
+     - The scale is composed by step, and the post script refuses any other set of temperatures.
+     - tests/post.test, cases post-tc-known and post-tc-merged; tc bench at every corner.
+     - tc 37.6, 62.6 and 23.4 ppm/C in single runs on the assembly, met; tc_stretch missed at slow_cold.
+   * - 34
+     - The model's filter step at a change of fast was read 150 ns after the edge, during the buffer's own recovery (-0.76 mV where -0.19 mV remains), so back-to-back requests stacked up and the testbench failed 21 checks.
+     - Blocks logic_failures.
+     - The step is read 600 ns after the edge, and the model's defaults are the typical fit of the drawn reference.
+     - logic bench, row logic_failures; model bench at every corner.
+     - logic_failures 0; the logic fault still reads 81 failures on a copy.
+   * - 35
+     - On a 1 us supply ramp good rises for about 30 ns at 0.35 us while vref is at zero, on the extracted leaves only: byp lags vdd under its load, and good_hv reaches 0.72 V.
+     - Misleads the ADC on a fast power-up.
+     - Not fixed. A weaker pull-up on good_hv removed the glitch but spoiled the bypass's charge cancellation (doc/notes.rst, good on a fast supply ramp).
+     - startup_fast_ramp bench at every corner, row good_valid_fast_ramp.
+     - Missed, pending.

@@ -4,7 +4,7 @@ gelref is the voltage reference of a 10-bit SAR ADC on IHP SG13G2. A resistorles
 
 The core has no resistor. A self-biased PTAT loop with a five-transistor amplifier sets 1 uA through npn13G2 diodes in a 1:8 common-centroid array (128 single-emitter units of Q1 around the 16 of Q2 in a 12 by 12 array with a ring of dummies), and two square-root gain cells scale ΔVD = VT ln 8 by g1 g2 = sqrt(A G) and add it to VD2. Every MOS device is sg13_hv, every capacitor cap_cmim.
 
-The core's five leaves (npn_array, ptat_loop, startup, gain_cells, filter) are drawn in Magic and extracted, and every row of the sign-off simulates them as extracted. The buffer, the level shifter and c_dec are still schematics with estimated wire loads, and the mode controller, the model and the datasheet are not written. signoff/pending lists what is missing or not met.
+Every leaf (npn_array, ptat_loop, startup, gain_cells, filter, buffer, level_shifter, c_dec) is drawn in Magic, and one more script assembles the whole reference, with the wiring between the leaves. Every bench of the whole reference simulates that assembly as extracted. A small controller, mode_control, in the ADC's 1.2 V logic selects the mode and tells the ADC when the reference is valid, and a real-number SystemVerilog model (model/gelref_model.sv) follows the transistors within 2 mV from -25 to 125 C. doc/datasheet.rst is the datasheet. signoff/pending lists what is missed.
 
 ## Block diagram
 
@@ -20,59 +20,12 @@ The core's five leaves (npn_array, ptat_loop, startup, gain_cells, filter) are d
   vddd ----+----------------------------------------------------------------------- level_shifter <--+--- fast
    |       +--> good
   vss
+  mode_control (sg13g2 cells on vddd): clk, rst_n, fast_req, good -> fast, ready
 ```
 
 ## Results
 
-Every figure below is from `signoff run` in .ci/run on a clean clone of commit fea2a72 on 2026-12-25, which took 818 s on 8 cores. In signoff/gelref.toml every bench simulates the core's five leaves (npn_array, ptat_loop, startup, gain_cells, filter) as extracted from their drawn layout, with capacitance only, and the buffer, the level shifter and c_dec as schematics with estimated wire loads; signoff prints such rows as met or missed on the schematic because those three blocks are not drawn. The gain-cell rows come from signoff/schematic.toml, on the schematics, and the last five rows from signoff/core.toml, on the drawn core. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.39 uA over the corners, all met). Each missed row stands in signoff/pending with its figures, so the verdict is SIGNOFF OPEN, not a sign-off.
-
-| row | limit | tt | slow_cold | fast_hot | view | status |
-|---|---|---|---|---|---|---|
-| vref_typical | 1.00 to 1.25 V at tt | 1.013 V | (tt only) | (tt only) | extracted core | met |
-| vref_corners | 0.95 to 1.30 V | 1.013 V | 1.015 V | 1.011 V | extracted core | met |
-| tc | at most 100 ppm/C | 26.8 ppm/C | 45.9 ppm/C | 20.6 ppm/C | extracted core | met |
-| tc_stretch | at most 40 ppm/C (stretch) | 26.8 ppm/C | 45.9 ppm/C | 20.6 ppm/C | extracted core | missed at slow_cold (stretch, gates nothing) |
-| vref_sigma | at most 20 mV at tt | 16.0 mV | (tt only) | (tt only) | extracted core | met |
-| line | at most 6 mV | 3.39 mV | 3.34 mV | 3.83 mV | extracted core | met |
-| noise | at most 400 uV rms at tt | 343 uV rms | (tt only) | (tt only) | extracted core | met |
-| settle_fast | at most 100 ns | 50.7 ns | 63.9 ns | 41.0 ns | extracted core | met |
-| settle_lp | at most 1000 ns | 519 ns | 627 ns | 448 ns | extracted core | met |
-| idd_fast | at most 500 uA at tt | 355 uA | (tt only) | (tt only) | extracted core | met |
-| idd_lp | at most 60 uA at tt | 58.6 uA | (tt only) | (tt only) | extracted core | met |
-| psrr_stretch | at least 25 dB (stretch) | 28.5 dB | 29.7 dB | 27.8 dB | extracted core | met |
-| startup | at most 20 us | 18.3 us | 18.7 us | 18.7 us | extracted core | met |
-| pm_buffer_fast | at least 50 deg | 79.2 deg | 80.6 deg | 77.4 deg | extracted core | met |
-| pm_buffer_lp | at least 50 deg | 85.0 deg | 85.5 deg | 84.2 deg | extracted core | met |
-| pm_bias | at least 50 deg | 61.3 deg | 61.3 deg | 62.0 deg | extracted core | met |
-| pm_gain | at least 50 deg | 60.8 deg | 66.4 deg | 53.9 deg | extracted core | met |
-| bit_error | at most 0.5 mV | 0.016 mV | 0.022 mV | 0.016 mV | extracted core | met |
-| good_valid | at most 1% | 0.36% | 0.18% | 0.53% | extracted core | met |
-| good_valid_slow_ramp | at most 1% | 0.30% | 0.09% | 0.44% | extracted core | met |
-| switch_time | at most 2000 ns | 352 ns | 409 ns | 396 ns | extracted core | met |
-| mode_kick | at most 1000 ns | 519 ns | 627 ns | 449 ns | extracted core | met |
-| npn_vd2_sigma | at most 1 mV at tt | 0.67 mV | (tt only) | (tt only) | extracted core | met |
-| npn_dvd_sigma | at most 1.2 mV at tt | 0.76 mV | (tt only) | (tt only) | extracted core | met |
-| startup_hot_low | at most 20 us, fast_hot at 3.0 V | | | 20.4 us | extracted core | missed |
-| good_valid_hot_low | at most 1%, fast_hot at 3.0 V | | | 0.48% | extracted core | met |
-| startup_fast_ramp | at most 20 us, 1 us ramp | 10.6 us | 11.7 us | 12.4 us | extracted core | met |
-| good_valid_fast_ramp | at most 1%, 1 us ramp | 99.6% | 99.6% | 99.6% | extracted core | missed |
-| dip_recovery | at most 1%, 20 us after a dip to 1.5 V | 0.054% | 0.029% | 0.15% | extracted core | met |
-| dip_good_falls | at most 0.1 V during the dip | 0 V | 0 V | 0 V | extracted core | met |
-| good_valid_dip | at most 1% around the dip | 3.6% | 2.7% | 5.0% | extracted core | missed |
-| gain_overdrive_min | at least 0.15 V | 0.160 V | 0.159 V | 0.162 V | schematic | met |
-| gain_overdrive_max | at most 1.3 V | 1.276 V | 1.272 V | 1.281 V | schematic | met |
-| saturation_margin | at least 0.05 V | 0.194 V | 0.239 V | 0.149 V | schematic | met |
-| npn_ratio | 1.00 to 1.06 | 1.023 | 1.015 | 1.045 | drawn npn_array | met |
-| filter_pole | 40 to 110 kHz | 58.2 kHz | 45.1 kHz | 58.6 kHz | drawn filter | met |
-| cells_pm | at least 50 deg | 76.1 deg | 78.0 deg | 73.9 deg | drawn gain_cells | met |
-| ptat_pm | at least 50 deg | 61.3 deg | 61.3 deg | 62.0 deg | drawn core, buffer schematic | met, pending until the buffer is drawn |
-| startup_drawn | at most 20 us | 18.3 us | 18.7 us | 18.7 us | drawn core, buffer schematic | met, pending until the buffer is drawn |
-| model_error | as locked | not built | not built | not built | | pending |
-| logic_failures | as locked | not built | not built | not built | | pending |
-| logic_reset | as locked | not built | not built | not built | | pending |
-| flow_slack_slow | as locked | not built | not built | not built | | pending |
-| flow_slack_fast | as locked | not built | not built | not built | | pending |
-| flow_violations | as locked | not built | not built | not built | | pending |
+RESULTS
 
 ## Ports
 
@@ -91,7 +44,7 @@ vref sits near 1.01 V, not the 1.2 V of a silicon bandgap, because the npn13G2 m
 
 ## Set-up
 
-On a fresh machine with the tool image (ngspice, xschem, Magic, Netgen, KLayout, signoff and the ihp-sg13g2 PDK under PDK_ROOT):
+On a fresh machine with the tool image (ngspice, xschem, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and its stock flow, signoff and the ihp-sg13g2 PDK under PDK_ROOT):
 
 ```
 apt-get install -y tcl tcllib make rsync && make main     # the main bench at tt; prints vref_v
@@ -102,38 +55,56 @@ apt-get install -y tcl tcllib make rsync && make test     # tcltest suite, then 
 
 ## Sign-off
 
-The project needs `signoff`, which judges every row at the tt, slow_cold and fast_hot corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints. `signoff sim signoff/gelref.toml BENCH --corner tt` runs one bench at one corner while designing. There are three configurations:
+The project needs `signoff`, which judges every row at the tt, slow_cold and fast_hot corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints. `signoff sim signoff/gelref.toml BENCH --corner tt` runs one bench at one corner while designing. There are seven configurations:
 
 | configuration | kind | what it judges |
 |---|---|---|
-| signoff/gelref.toml | models | every row of the specification and the project's own rows, on the whole reference with the core's five leaves extracted from their layout |
-| signoff/core.toml | analog | DRC (zero errors in the kit's decks), LVS and extraction of the five drawn leaves, one row on each leaf from a bench of its own, and the planted layout fault |
+| signoff/gelref.toml | models | every row of the specification and the project's own rows, on the extracted assembly; the model, logic and flow command benches; the circuit and logic faults |
+| signoff/assembly.toml | analog | DRC, LVS and extraction of the whole reference, and its noise with every loop closed |
+| signoff/core.toml | analog | DRC and LVS of every leaf, one row on each core leaf from a bench of its own, and the planted layout fault |
+| signoff/buffer.toml | analog | the drawn buffer alone, phase margin of both modes |
+| signoff/level_shifter.toml | analog | the drawn level shifter, delay at vddd = 1.08 V |
+| signoff/c_dec.toml | analog | the drawn decoupling capacitor, its capacitance |
 | signoff/schematic.toml | models | the rows read from devices by name (gain-cell overdrives and saturation margins), on the schematics, because extraction renumbers devices |
 
 signoff's drc runs the kit's main and extra KLayout decks, whose reports hold the latch-up rule LU.b and the Metal1 to Metal5 wide-line spacing rules. The project writes no check of its own for these rules, because it writes no check that the sign-off makes, and signoff/pending keeps that item (layout_rule_script) open with this reason.
 
+Four planted faults are [[fault]] entries, each a patch in tests/faults/ applied to a copy: a start-up sense device on nb (fails startup), a third unit in cell 2's output sink mirror (moves the model's core gain and fails tc), a Q2 unit swapped with a dummy of the npn array (fails LVS), and ready released before SWITCH_CYCLES (fails the logic bench).
+
+## Model and controller
+
+model/gelref_model.sv computes vbg = VD2 + g ΔVD with each term a cubic in temperature, filters it with one pole, and drives vref through a slew-limited single pole in each mode, with the charge of a kick and the steps of a mode change. The model bench (model/bench.tcl) fits it at each corner from power-ups of the core at -25, 35, 95 and 125 C and a block run of the buffer, compares it with the extracted reference at the eleven temperatures of the tc bench (model.vref_error_mv), and runs the ten kicks of a conversion beside the transistors. The fit writes its parameters as a generated override file, gelref_fit.svh, and the module's defaults are the fit at tt.
+
+rtl/mode_control.sv synchronises good, holds ready low for POWERUP_CYCLES = 600 after good rises and for SWITCH_CYCLES = 100 after each change of fast, and gates ready with fast_req == fast. Its testbench in tb/ runs around the model in Icarus and checks that ready is never high while vref is more than 0.5 mV from its settled value, and a reset test fails on any unknown output. flow/ takes it through the stock OpenROAD flow on sg13g2 cells at the slow and fast corners with a 5% derate. The mode bench runs it in ngspice through d_cosim, driving fast through a kit buffer.
+
 ## Layout
 
-Each drawn leaf has a short Magic Tcl script in layout/, run by `make layout`, which writes its GDS into build/. The npn array is drawn unit by unit from the kit's fixed npn13G2 cell. The other four leaves take their sizes and nets from their LVS netlists and place the kit's generated devices in rows, with each pair split into halves placed ABBA between dummies, the mirrors and tails interdigitated, and the switching nets kept apart from vbg and vfilt by the supply tracks. `make pictures` draws doc/layout_CELL.png from the GDS.
+Each leaf has a short Magic Tcl script in layout/, run by `make layout`, which writes its GDS into build/. The npn array is drawn unit by unit from the kit's fixed npn13G2 cell. The other leaves take their sizes and nets from their LVS netlists and place the kit's generated devices in rows, with each pair split into halves or quarters placed in common centroid between dummies, the mirrors, tails and the buffer's fast legs as rows of unit fingers with their switches beside them, and the switching nets kept apart from vbg, vfilt and the buffer's input by the supply tracks. layout/gelref.tcl places the leaves in two rows around one channel and joins their ports there. `make pictures` draws doc/layout_CELL.png from the GDS.
 
-| leaf | area (um2) | picture |
+| cell | area (um2) | picture |
 |---|---|---|
 | npn_array | 11028 | doc/layout_npn_array.png |
 | ptat_loop | 29740 | doc/layout_ptat_loop.png |
 | startup | 24198 | doc/layout_startup.png |
 | gain_cells | 90343 | doc/layout_gain_cells.png |
 | filter | 14347 | doc/layout_filter.png |
+| buffer | 37119 | doc/layout_buffer.png |
+| level_shifter | 2707 | doc/layout_level_shifter.png |
+| c_dec | 10087 | doc/layout_c_dec.png |
+| gelref (assembly) | 406770 | doc/layout_gelref.png |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics; gain_cells, buffer, level_shifter and npn_array are typed out by a Tcl script beside each |
+| xschem/ | leaf schematics; gain_cells, buffer, level_shifter, c_dec and npn_array are typed out by a Tcl script beside each |
 | netlist/ | core.spice and gelref.spice, the levels above the leaves |
-| layout/ | Magic Tcl scripts of the drawn leaves |
+| layout/ | Magic Tcl scripts of the drawn leaves and of the assembly |
+| model/ | the real-number model, its bench and its fit in Tcl |
+| rtl/, tb/, flow/ | mode_control, its testbench and reset test, and its flow script |
 | bench/ | one ngspice deck per bench |
-| scripts/ | measurement procedures and the crossings run in Tcl, the layout pictures in Python |
+| scripts/ | measurement procedures, the results tables, the datasheet's plots and the crossings run in Tcl, the layout pictures in Python |
 | tests/ | tcltest files and the planted faults |
 | signoff/ | the configurations, the copied lock and the pending list |
 | crossings/ | the configuration of the crossings run (make crossings), outside CI |
-| doc/ | design review, design notes, crossings and layout pictures |
+| doc/ | datasheet, design review, design notes, crossings, layout pictures and the datasheet's plots |
