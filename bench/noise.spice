@@ -24,6 +24,37 @@ let ib = v(ib_probe)
 echo "ib_ua = $&ib"
 let vref_op = v(vref)
 echo "vref_op_v = $&vref_op"
+
+* a converged .op can still be a wrong state (a cell at its rail, the start-up not released),
+* which would read low; the run stops unless the operating point is the running one
+let cell_gain = (v(xdut.vbg) - v(xdut.vd2)) / (v(xdut.vd2) - v(xdut.vd1))
+let filter_offset = abs(v(xdut.vfilt) - v(xdut.vbg))
+let buffer_offset = abs(v(vref) - v(xdut.vfilt))
+echo "op_cell_gain = $&cell_gain"
+if cell_gain < 6.5
+  echo "noise: the operating point is not the running state (cell gain $&cell_gain)"
+  quit 1
+end
+if cell_gain > 8.7
+  echo "noise: the operating point is not the running state (cell gain $&cell_gain)"
+  quit 1
+end
+if filter_offset > 1e-3
+  echo "noise: vfilt is $&filter_offset V from vbg"
+  quit 1
+end
+if buffer_offset > 5e-3
+  echo "noise: vref is $&buffer_offset V from vfilt"
+  quit 1
+end
+if v(xdut.good_hv) < v(vdd)/2
+  echo "noise: good_hv is low at the operating point"
+  quit 1
+end
+if v(xdut.byp) > v(vdd)/2
+  echo "noise: the filter bypass is on at the operating point"
+  quit 1
+end
 noise v(vref) vnoise_in dec 20 10 10meg
 setplot noise1
 wrdata noise.txt onoise_spectrum

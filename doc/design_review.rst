@@ -288,3 +288,49 @@ These came from the model bench, the controller's testbench, the mode bench with
      - Not fixed. A weaker pull-up on good_hv removed the glitch but spoiled the bypass's charge cancellation (doc/notes.rst, good on a fast supply ramp).
      - startup_fast_ramp bench at every corner, row good_valid_fast_ramp.
      - Missed, pending.
+
+Review of the changes to the plan
+---------------------------------
+
+Three changes to the plan were built in this round: the model's fit points checked against two lone diode units rather than VT ln 8 (case 28), the core's leaves placed directly in the top cell with the noise taken on the whole reference with its loops closed, and the controller in the mode bench with its clock started at 36 us. A reader who had only the specification, the plan and a description of the three changes reported five faults, from arithmetic on the plan's figures and from one ngspice run of lone kit units. It confirmed that the kit's diodes give 1.45% to 4.50% more than VT ln 8 from -25 to 125 C at every HBT corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 10 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 36
+     - Against the lone units, ΔVD moves by less than 0.41% for any Ib from 0.5 to 4 uA, so the fit's check saw only "Ib above 0.5 uA": a point with vbg near 30 mV while Ib flows, or with Ib overshooting to 4 uA, would have been fitted.
+     - Risks model_error and the controller's testbench, which runs around the model.
+     - A fit point is also refused when Ib exceeds 2.5 uA, when the cells' gain (vbg - VD2)/ΔVD lies outside 6.5 to 8.7, when good_hv is low, or when vbg moved more than 0.25 mV over the last 2 us. The fit keeps four points and a cubic.
+     - tests/model.test, cases core-gain-refused, core-ib-high, core-moving and core-good-low; model bench at every corner.
+     - All four points accepted at the three corners (gain 7.47 to 7.87); at slow_cold and 125 C vbg creeps 0.13 mV in the last 2 us.
+   * - 37
+     - The noise bench accepted any converged operating point in which Ib runs. A point with cell 2 at its rail would carry little of the core's noise to vref and read far below 400 uV.
+     - Could let the noise row pass falsely.
+     - The bench stops unless the cells' gain lies within 6.5 to 8.7, vfilt is within 1 mV of vbg, vref within 5 mV of vfilt, good_hv high and the bypass off. It prints the gain (op_cell_gain).
+     - noise bench at tt (row noise) and its operating point at slow_cold and fast_hot.
+     - op_cell_gain 7.69, 7.52 and 7.88 at tt, slow_cold and fast_hot.
+   * - 38
+     - With the clock started at 36 us, ready rises 23 to 27 us after good in the mode bench, so a controller with a much smaller POWERUP_CYCLES would pass there, and 12 us was not shown to cover the settling after good at every corner.
+     - Leaves the value of POWERUP_CYCLES untested on the transistors.
+     - The startup bench now prints the time from the rise of good until vref stays within 0.5 mV, and a project row (powerup_wait) holds it to the 12 us of POWERUP_CYCLES at every corner. The mode bench keeps its late clock for CPU time (case 29).
+     - startup bench at every corner, row powerup_wait; tests/post.test, case post-startup-wait.
+     - See the README's results table.
+   * - 39
+     - The check that ready is never high while vref is off passes a ready that never rises, counts the bench's own kick, and has one settled value for two modes that settle about 0.5 mV apart.
+     - Could make the controller's part of the mode bench unable to fail.
+     - None needed: the post script refuses a record where ready never rises, leaves the kick and the calibration out of the window, and takes the settled value of each window of one mode; the logic testbench checks the counts of POWERUP_CYCLES and SWITCH_CYCLES exactly.
+     - tests/post.test, case post-mode-ready-never; logic bench, row logic_failures; mode bench, row ready_valid.
+     - logic_failures 0; the planted logic fault reads 81 failures on a copy.
+   * - 40
+     - rst_n released at 36.5 us might coincide with a clock edge and leave the release cycle to the order of d_cosim's events.
+     - Low: ready would shift by one cycle.
+     - None needed: the clock's edges fall at 36.005 us plus multiples of 20 ns, so the release lies 5 ns before an edge; the logic testbench releases reset mid-run as well.
+     - mode bench, where ready rises exactly 100 cycles after each change of fast.
+     - Met at every corner.

@@ -7,6 +7,9 @@ namespace eval fit {
     variable boltzmann_ev 8.617333e-5
     variable dvd_tolerance 0.03
     variable running_ib_ua 0.5
+    variable highest_ib_ua 2.5
+    variable gain_window {6.5 8.7}
+    variable settled_v 0.25e-3
 }
 
 # a finite number, or an error; Tcl takes nan and inf as doubles
@@ -133,6 +136,29 @@ proc fit::core_point {path temperature} {
     }
     if {[dict get $point ib] < $running_ib_ua} {
         error [format "fit: point at %g C refused, Ib %.3f uA is not running" $temperature [dict get $point ib]]
+    }
+
+    # the running state, not only a running loop: Ib not past twice its hot value, the cells
+    # regulating near their design gain, the start-up released and vbg no longer moving; at ss,
+    # 125 C and 3.0 V vbg still creeps 0.13 mV over the last 2 us of the 40 us power-up
+    variable highest_ib_ua
+    variable gain_window
+    variable settled_v
+    if {[dict get $point ib] > $highest_ib_ua} {
+        error [format "fit: point at %g C refused, Ib %.3f uA is above %.1f uA" $temperature [dict get $point ib] $highest_ib_ua]
+    }
+    set gain [expr {([dict get $point vbg] - [dict get $point vd2]) / $dvd}]
+    lassign $gain_window low high
+    if {$gain < $low || $gain > $high} {
+        error [format "fit: point at %g C refused, the cells' gain %.3f lies outside %g to %g" $temperature $gain $low $high]
+    }
+    if {[dict get $point good] < [dict get $point vdd] / 2.0} {
+        error [format "fit: point at %g C refused, good_hv is low" $temperature]
+    }
+    set earlier [averages $path {vdd vd1 vd2 v1 vbg vfilt good ib ibuf law} 36e-6 38e-6]
+    if {abs([dict get $point vbg] - [dict get $earlier vbg]) > $settled_v} {
+        error [format "fit: point at %g C refused, vbg moved %.3f mV in its last 2 us" $temperature \
+            [expr {([dict get $point vbg] - [dict get $earlier vbg]) * 1e3}]]
     }
     dict set point temperature $temperature
     dict set point dvd $dvd

@@ -51,6 +51,11 @@ proc startup {} {
     figure good_error_pct [expr {[measure::error_while_high $times $vref $good $threshold] * 100}]
     set rises [measure::rising_edges $times $good $threshold]
     figure release_us [expr {[lindex $rises 0] * 1e6}]
+
+    # the wait that the controller's POWERUP_CYCLES must cover after good rises
+    set final [lindex $vref end]
+    set settled [measure::arrival_time $times $vref [expr {0.5e-3 / abs($final)}]]
+    figure settle_after_good_us [expr {max(0.0, ($settled - [lindex $rises 0]) * 1e6)}]
 }
 
 # integral of values over [from, to] by trapezoids

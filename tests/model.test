@@ -11,15 +11,16 @@ proc true_dvd {t} {expr {55.0e-3 * ($t + 273.15) / 300.15}}
 proc true_gain {t} {expr {7.65 + 2.9e-3 * ($t - 27) - 9.4e-6 * ($t - 27) ** 2}}
 
 # a power-up record of the core as the model bench writes it, flat over its last 2 us
-proc core_record {name t {gain_factor 1.0} {ib 1.0} {vd1_shift 0.0} {law_factor 1.0}} {
+proc core_record {name t {gain_factor 1.0} {ib 1.0} {vd1_shift 0.0} {law_factor 1.0} {drift 0.0} {good 3.3}} {
     set vd2 [true_vd2 $t]
     set vd1 [expr {$vd2 - [true_dvd $t] + $vd1_shift}]
     set vbg [expr {$vd2 + $gain_factor * [true_gain $t] * [true_dvd $t]}]
     set v1 [expr {$vd2 + 2.8 * [true_dvd $t]}]
     set lines {}
-    foreach time {0.0 37e-6 38e-6 39e-6 40e-6} {
+    foreach time {0.0 36e-6 37e-6 38e-6 39e-6 40e-6} {
         set row {}
-        foreach value [list 3.3 $vd1 $vd2 $v1 $vbg $vbg 3.3 $ib -1e-6 [expr {$law_factor * [true_dvd $t]}]] {
+        set moving [expr {$vbg + $drift * ($time - 40e-6) / 4e-6}]
+        foreach value [list 3.3 $vd1 $vd2 $v1 $moving $moving $good $ib -1e-6 [expr {$law_factor * [true_dvd $t]}]] {
             lappend row $time [expr {$time == 0.0 ? 0.0 : $value}]
         }
         lappend lines [join $row " "]
@@ -76,11 +77,30 @@ test core-recovered {vbg fitted at -25, 35, 95 and 125 C agrees within 0.2 mV at
 } -result 1
 
 test core-gain-factor {a gain off by 2 gives an error far above 2 mV} -body {
+    set saved $fit::gain_window
+    set fit::gain_window {1 20}
     set points [lmap t $fitTemperatures {fit::core_point [core_record core_$t.txt $t 2.0] $t}]
+    set fit::gain_window $saved
     set core [fit::core $points 27]
     lassign [fit::worst_difference $tcTemperatures [modelled $core $tcTemperatures] [reference $tcTemperatures]] - worst
     expr {$worst > 0.3}
 } -result 1
+
+test core-gain-refused {a point where the cells sit far from their gain (vbg near 30 mV) is refused} -body {
+    fit::core_point [core_record core_125.txt 125 -7.0] 125
+} -returnCodes error -match glob -result {*refused*gain*}
+
+test core-ib-high {a point with Ib at 4 uA, as in the overshoot after the injection, is refused} -body {
+    fit::core_point [core_record core_50.txt 50 1.0 4.0] 50
+} -returnCodes error -match glob -result {*refused*above*}
+
+test core-moving {a point where vbg still moves 5 mV in 4 us is refused} -body {
+    fit::core_point [core_record core_50.txt 50 1.0 1.0 0.0 1.0 5e-3] 50
+} -returnCodes error -match glob -result {*refused*moved*}
+
+test core-good-low {a point where good_hv is low is refused} -body {
+    fit::core_point [core_record core_50.txt 50 1.0 1.0 0.0 1.0 0.0 0.0] 50
+} -returnCodes error -match glob -result {*refused*good_hv*}
 
 test core-gain-recovered {the cells' gain at 27 C is recovered} -body {
     set points [lmap t $fitTemperatures {fit::core_point [core_record core_$t.txt $t] $t}]

@@ -258,6 +258,16 @@ test post-startup-known {arrival at 10 + 2 ln 100 us, good from 25 us} -setup {
         [expr {abs([value_of $text good_error_pct] - 0.055) < 0.002}]
 } -result {1 1 1}
 
+test post-startup-wait {vref within 0.5 mV 15.34 us after its start, so 0.34 us after good at 25 us and 10.34 us after good at 15 us} -setup {
+    set late [makeDirectory startup_wait_late]
+    startup_record [file join $late startup.txt] 25.0
+    set early [makeDirectory startup_wait_early]
+    startup_record [file join $early startup.txt] 15.0
+} -body {
+    list [expr {abs([value_of [run_post startup $late] settle_after_good_us] - 0.34) < 0.02}] \
+        [expr {abs([value_of [run_post startup $early] settle_after_good_us] - 10.34) < 0.02}]
+} -result {1 1}
+
 test post-startup-early {good that rises before the arrival reads a larger error} -setup {
     set folder [makeDirectory startup_early]
     startup_record [file join $folder startup.txt] 15.0
