@@ -326,7 +326,7 @@ Three changes to the plan were built in this round: the model's fit points check
      - The check that ready is never high while vref is off passes a ready that never rises, counts the bench's own kick, and has one settled value for two modes that settle about 0.5 mV apart.
      - Could make the controller's part of the mode bench unable to fail.
      - None needed: the post script refuses a record where ready never rises, leaves the kick and the calibration out of the window, and takes the settled value of each window of one mode; the logic testbench checks the counts of POWERUP_CYCLES and SWITCH_CYCLES exactly.
-     - tests/post.test, case post-mode-ready-never; logic bench, row logic_failures; mode bench, row ready_valid.
+     - tests/post.test, case post-mode-ready-low; logic bench, row logic_failures; mode bench, row ready_valid.
      - logic_failures 0; the planted logic fault reads 81 failures on a copy.
    * - 40
      - rst_n released at 36.5 us might coincide with a clock edge and leave the release cycle to the order of d_cosim's events.
