@@ -145,9 +145,9 @@ proc mode {} {
     }
     figure ready_error_mv [expr {$readyError * 1e3}]
 
-    # the calibration charge against the step of vfilt 30 ns after it, and the decay of vfilt - vbg
-    # from 0.1 to 1.6 us; vbg itself moves by a third of the step at first, so the step is taken
-    # on vfilt alone
+    # the calibration charge against the step of vfilt 30 ns after it, and the decay of vfilt from
+    # 0.3 to 1.6 us against its level before; vbg answers the charge through the filter and moves by
+    # a third of the step, so neither the step nor the decay is taken against vbg
     set pulse [lindex $calibrations 0]
     if {$pulse + 1.6e-6 > [lindex $times end]} {
         error "post: the record ends less than 1.6 us after the calibration"
@@ -157,14 +157,15 @@ proc mode {} {
     foreach filtered $vfilt reference $vbg {
         lappend offsets [expr {$filtered - $reference}]
     }
-    set jump [expr {[measure::at $times $vfilt [expr {$pulse + 30e-9}]] - [measure::at $times $vfilt [expr {$pulse - 10e-9}]]}]
-    set early [measure::at $times $offsets [expr {$pulse + 0.1e-6}]]
-    set late [measure::at $times $offsets [expr {$pulse + 1.6e-6}]]
+    set base [measure::at $times $vfilt [expr {$pulse - 10e-9}]]
+    set jump [expr {[measure::at $times $vfilt [expr {$pulse + 30e-9}]] - $base}]
+    set early [expr {[measure::at $times $vfilt [expr {$pulse + 0.3e-6}]] - $base}]
+    set late [expr {[measure::at $times $vfilt [expr {$pulse + 1.6e-6}]] - $base}]
     if {$jump <= 0 || $late <= 0 || $early <= $late} {
         error "post: vfilt does not step up and decay after the calibration"
     }
     set capacitance [expr {$charge / $jump}]
-    set tau [expr {1.5e-6 / log($early / $late)}]
+    set tau [expr {1.3e-6 / log($early / $late)}]
     figure c_filt_pf [expr {$capacitance * 1e12}]
     figure tau_filter_us [expr {$tau * 1e6}]
 
