@@ -95,7 +95,131 @@ The corners are tt (3.3 V, 27 C), slow_cold (ss with worst-case passives and HBT
 Electrical characteristics
 --------------------------
 
-RESULTS
+Figures come from the sign-off run of .ci/run on a clean clone of commit d5b5df4 (2026-12-25). Min and max are taken over the three corners, typical is tt, and every figure is from the extracted assembly (capacitance only), except the phase margins, which are taken on the extracted leaves at the loops' break points, and the model's agreement, which compares the model with the extracted assembly. The sigma is taken at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vref
+     - after power-up and ten kicks, fast mode
+     - 1.011
+     - 1.013
+     - 1.015
+     - V
+   * - Temperature coefficient
+     - box method, -25 to 125 C
+     - 23.4
+     - 37.6
+     - 62.6
+     - ppm/C
+   * - Sigma of vref
+     - mismatch, 40 samples, tt, untrimmed
+     -
+     - 17.3
+     -
+     - mV
+   * - Line regulation
+     - vdd 3.0 to 3.6 V
+     -
+     - 3.78
+     - 4.07
+     - mV
+   * - Output noise
+     - 10 Hz to 10 MHz, fast mode, tt
+     -
+     - 342
+     -
+     - uV rms
+   * - PSRR
+     - 1 MHz, fast mode
+     - 27.5
+     - 28.2
+     - 29.4
+     - dB
+   * - Settling to 0.5 mV, fast mode
+     - 1 pF kick, 1 ns edges
+     - 40.2
+     - 50.9
+     - 65.0
+     - ns
+   * - Settling to 0.5 mV, low-power mode
+     - 1 pF kick, 1 ns edges
+     - 471
+     - 559
+     - 686
+     - ns
+   * - Error 100 ns after each of ten kicks
+     - fast mode, kicks every 125 ns
+     -
+     - 0.031
+     - 0.031
+     - mV
+   * - Supply current, fast mode
+     - tt, idle
+     -
+     - 342
+     -
+     - uA
+   * - Supply current, low-power mode
+     - tt, idle
+     -
+     - 58.3
+     -
+     - uA
+   * - Start-up to 1%
+     - 10 us supply ramp
+     - 18.2
+     - 18.2
+     - 18.7
+     - us
+   * - Start-up to 1%
+     - 10 us ramp to 3.0 V, fast_hot
+     -
+     -
+     - 20.4
+     - us
+   * - vref within 0.5 mV after good rises
+     - 10 us supply ramp
+     - 1.3
+     - 6.1
+     - 7.4
+     - us
+   * - Return to 0.5 mV after a change of fast
+     - either direction
+     - 408
+     - 408
+     - 971
+     - ns
+   * - Buffer phase margin
+     - 10 and 11 pF, both modes
+     - 75.4
+     - 77.3
+     - 85.4
+     - deg
+   * - PTAT loop phase margin
+     -
+     - 61.2
+     - 61.3
+     - 62.0
+     - deg
+   * - Gain-cell phase margin
+     - smaller of two loops
+     - 53.9
+     - 60.8
+     - 66.4
+     - deg
+   * - Model against transistors
+     - largest difference, -25 to 125 C
+     -
+     - 0.55
+     - 0.68
+     - mV
 
 Operation
 ---------

@@ -25,7 +25,63 @@ Every leaf (npn_array, ptat_loop, startup, gain_cells, filter, buffer, level_shi
 
 ## Results
 
-RESULTS
+Every figure below is from `signoff run` in .ci/run on a clean clone of commit d5b5df4 on 2026-12-25, which passed in 1678 s on 8 cores (gelref OPEN, every other configuration PASS). In signoff/gelref.toml every bench of the whole reference simulates the extracted assembly (capacitance only, wiring between the leaves included), the loop-gain benches open the core at their break points on the extracted leaves, and the benches' 1.2 V driver of fast is the kit's layout. The model, logic and flow rows come from their command benches. The rows from noise_drawn down come from the other configurations. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error to ready_valid and from noise_drawn down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.39 uA over the corners, all met). Each missed row stands in signoff/pending, so the verdict is SIGNOFF OPEN, not a sign-off. The figures are those of the run's values.csv files.
+
+| row | limit | tt | slow_cold | fast_hot | view | status |
+|---|---|---|---|---|---|---|
+| vref_typical | 1 to 1.25 V at tt | 1.013 V | (tt only) | (tt only) | extracted assembly | met |
+| vref_corners | 0.95 to 1.3 V | 1.013 V | 1.015 V | 1.011 V | extracted assembly | met |
+| tc | at most 100 ppm/C | 37.64 ppm/C | 62.63 ppm/C | 23.44 ppm/C | extracted assembly | met |
+| tc_stretch | at most 40 ppm/C (stretch) | 37.64 ppm/C | 62.63 ppm/C | 23.44 ppm/C | extracted assembly | missed (stretch, gates nothing) |
+| vref_sigma | at most 20 mV at tt | 17.3 mV (40 samples) | (tt only) | (tt only) | extracted assembly | met |
+| line | at most 6 mV | 3.779 mV | 3.753 mV | 4.071 mV | extracted assembly | met |
+| noise | at most 400 uV rms at tt | 342.3 uV rms | (tt only) | (tt only) | extracted assembly | met |
+| settle_fast | at most 100 ns | 50.87 ns | 65 ns | 40.15 ns | extracted assembly | met |
+| settle_lp | at most 1000 ns | 558.8 ns | 686.1 ns | 471.4 ns | extracted assembly | met |
+| idd_fast | at most 500 uA at tt | 341.6 uA | (tt only) | (tt only) | extracted assembly | met |
+| idd_lp | at most 60 uA at tt | 58.3 uA | (tt only) | (tt only) | extracted assembly | met |
+| psrr_stretch | at least 25 dB (stretch) | 28.18 dB | 29.37 dB | 27.48 dB | extracted assembly | met |
+| startup | at most 20 us | 18.19 us | 18.68 us | 18.68 us | extracted assembly | met |
+| pm_buffer_fast | at least 50 deg | 77.26 deg | 78.78 deg | 75.44 deg | extracted leaves | met |
+| pm_buffer_lp | at least 50 deg | 84.81 deg | 85.39 deg | 84.02 deg | extracted leaves | met |
+| pm_bias | at least 50 deg | 61.3 deg | 61.25 deg | 62.02 deg | extracted leaves | met |
+| pm_gain | at least 50 deg | 60.79 deg | 66.4 deg | 53.91 deg | extracted leaves | met |
+| model_error | at most 2 mV | 0.5483 mV | 0.6765 mV | 0.4478 mV | model against extracted assembly | met |
+| logic_failures | at most 0 at tt | 0 | (tt only) | (tt only) | RTL and model in Icarus | met |
+| logic_reset | at most 0 at tt | 0 | (tt only) | (tt only) | RTL in Icarus | met |
+| flow_slack_slow | at least 0 ns at tt | 0.219 ns | (tt only) | (tt only) | routed netlist | met |
+| flow_slack_fast | at least 0 ns at tt | 0.064 ns | (tt only) | (tt only) | routed netlist | met |
+| flow_violations | at most 0 at tt | 0 | (tt only) | (tt only) | routed netlist | met |
+| bit_error | at most 0.5 mV | 0.0305 mV | 0.0183 mV | 0.02822 mV | extracted assembly | met |
+| good_valid | at most 1 % | 0.6735 % | 0.4448 % | 0.9027 % | extracted assembly | met |
+| good_valid_slow_ramp | at most 1 % | 0.3092 % | 0.2744 % | 0.4453 % | extracted assembly | met |
+| switch_time | at most 2000 ns | 407.6 ns | 409.2 ns | 970.5 ns | extracted assembly | met |
+| mode_kick | at most 1000 ns | 560.8 ns | 689 ns | 473.7 ns | extracted assembly | met |
+| npn_vd2_sigma | at most 1 mV at tt | 0.67 mV (40 samples) | (tt only) | (tt only) | extracted npn_array | met |
+| npn_dvd_sigma | at most 1.2 mV at tt | 0.76 mV (40 samples) | (tt only) | (tt only) | extracted npn_array | met |
+| startup_hot_low | at most 20 us, fast_hot at 3.0 V |  |  | 20.41 us | extracted assembly | missed, pending |
+| good_valid_hot_low | at most 1 %, fast_hot at 3.0 V |  |  | 0.7785 % | extracted assembly | met |
+| good_valid_fast_ramp | at most 1 %, 1 us ramp | 98.8 % | 0.4376 % | 1.046 % | extracted assembly | missed, pending |
+| startup_fast_ramp | at most 20 us, 1 us ramp | 10.54 us | 11.75 us | 14.8 us | extracted assembly | met |
+| dip_recovery | at most 1 % | 0.05637 % | 0.03666 % | 0.1435 % | extracted assembly | met |
+| dip_good_falls | at most 0.1 V | 0 V | 0 V | 0 V | extracted assembly | met |
+| good_valid_dip | at most 1 % | 3.332 % | 2.738 % | 5.313 % | extracted assembly | missed, pending |
+| powerup_wait | at most 12 us | 6.119 us | 1.344 us | 7.379 us | extracted assembly | met |
+| ready_valid | at most 0.5 mV | 0.2127 mV | 0.1158 mV | 0.361 mV | extracted assembly | met |
+| noise_drawn | at most 400 uV rms at tt | 342.3 uV rms | (tt only) | (tt only) | extracted assembly | met |
+| npn_ratio | 1 to 1.06 | 1.023 | 1.015 | 1.045 | extracted leaves | met |
+| filter_pole | 40 to 110 kHz | 58.16 kHz | 45.08 kHz | 58.59 kHz | extracted leaves | met |
+| ptat_pm | at least 50 deg | 61.3 deg | 61.25 deg | 62.02 deg | extracted leaves | met |
+| startup_drawn | at most 20 us | 18.25 us | 18.69 us | 18.75 us | extracted leaves | met |
+| cells_pm | at least 50 deg | 76.06 deg | 77.99 deg | 73.89 deg | extracted leaves | met |
+| buffer_pm | at least 60 deg | 77.95 deg | 79.37 deg | 76.26 deg | drawn buffer | met |
+| shift_delay | at most 10 ns | 7.053 ns | 8.799 ns | 6.589 ns | drawn level shifter | met |
+| c_dec_value | 8.8 to 11.2 pF | 10.08 pF | 11.07 pF | 9.081 pF | drawn c_dec | met |
+| gain_overdrive_min | at least 0.15 V | 0.1602 V | 0.1585 V | 0.1617 V | schematic | met |
+| gain_overdrive_max | at most 1.3 V | 1.276 V | 1.272 V | 1.281 V | schematic | met |
+| saturation_margin | at least 0.05 V | 0.194 V | 0.2392 V | 0.1494 V | schematic | met |
+
+good_valid_fast_ramp is also just missed at fast_hot (1.05%), where good rises a little before vref is within 1% of its value. The tc rows read higher than in earlier runs because the tc bench now reads its eleven true temperatures (doc/notes.rst, Temperature scale of the tc bench).
 
 ## Ports
 
