@@ -33,7 +33,7 @@ proc mark_generated {png} {
 
 proc plot {name body} {
     set png doc/plot_$name.png
-    gnuplot "set terminal pngcairo size 640,400 font 'Sans,10'\nset output '$png'\nset grid\n$body"
+    gnuplot "set terminal pngcairo size 640,400 font 'Sans,10' noenhanced\nset output '$png'\nset grid\n$body"
     mark_generated $png
 }
 
@@ -59,7 +59,7 @@ foreach {bench mode colour} {kick_fast fast #c0392b kick_lp low-power #1f4e9c} {
 plot kick "set xlabel 'time after the kick (ns)'\nset ylabel 'vref error (mV)'\nset xrange \[-20:1200\]\nset yrange \[-2:1\]\nset key bottom right\nplot [join $lines {, }], 0.5 with lines lc rgb '#808080' dt 3 notitle, -0.5 with lines lc rgb '#808080' dt 3 notitle"
 
 # output noise density, fast mode
-plot noise "set logscale xy\nset format x '10^{%L}'\nset xlabel 'frequency (Hz)'\nset ylabel 'noise density (V/sqrt(Hz))'\nplot '[run_file noise tt noise.txt]' using 1:2 with lines lc rgb '#1f4e9c' title 'vref, tt, extracted'"
+plot noise "set logscale xy\nset format x '1e%L'\nset xlabel 'frequency (Hz)'\nset ylabel 'noise density (V/sqrt(Hz))'\nplot '[run_file noise tt noise.txt]' using 1:2 with lines lc rgb '#1f4e9c' title 'vref, tt, extracted'"
 
 # start-up on the 10 us supply ramp
 set lines {}
