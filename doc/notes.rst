@@ -195,3 +195,47 @@ good on a fast supply ramp
 --------------------------
 
 On a 1 us supply ramp good rises for about 30 ns near 0.35 us with vref still at zero. A bench that saved good_hv and byp on the extracted leaves showed the cause: byp lags vdd below about 1.2 V because of its load (the bypass device's gate and its wiring), so the start-up's last inverter lifts good_hv to 0.72 V, past the level shifter's threshold. On the schematics good_hv peaks at 0.27 V, which is why they pass. A weaker pull-up on good_hv (0.5/8 um for 2/1 um) removed the glitch but slowed good_hv's edge when the bypass opens, so the bypass dummies no longer cancelled its charge. vref then dipped 8 mV at the release (good_valid 1.0% at tt and 1.75% at fast_hot), and the change was undone. Gating good on a sense of vdd in the level shifter, or a faster byp at low supply, are the next steps.
+
+What the assembly's extraction moved
+------------------------------------
+
+The table compares single runs at tt of a configuration in which every leaf is extracted but the top cell is the schematic with its estimated wire loads (run on 2026-12-25 from commit d5b5df4) with the sign-off run of the same commit on the extracted assembly. The loop-gain rows are taken on the extracted leaves in both and are not listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row at tt
+     - Extracted leaves
+     - Extracted assembly
+   * - vref_typical
+     - 1.0131 V
+     - 1.0131 V
+   * - bit_error
+     - 0.023 mV
+     - 0.031 mV
+   * - tc
+     - 37.6 ppm/C
+     - 37.6 ppm/C
+   * - line
+     - 3.41 mV
+     - 3.78 mV
+   * - noise
+     - 341.7 uV
+     - 342.3 uV
+   * - settle_fast / settle_lp
+     - 50.3 / 555.8 ns
+     - 50.9 / 558.8 ns
+   * - idd_fast / idd_lp
+     - 341.6 / 58.3 uA
+     - 341.6 / 58.3 uA
+   * - psrr_stretch
+     - 28.4 dB
+     - 28.2 dB
+   * - startup / good_valid
+     - 18.2 us / 0.35%
+     - 18.2 us / 0.67%
+   * - switch_time / ready_valid
+     - 431 ns / 0.13 mV
+     - 408 ns / 0.21 mV
+
+The wiring between the leaves moved little. good_valid doubled, because the release of the bypass now drives the channel's long byp and good_hv tracks, and the error while good is high at fast_hot (0.90%) leaves little margin. The charge drawn from c_filt at a toggle changed sign between the two views (about 2.9 fC against -2.5 fC for a rise of fast), which points at the coupling of the fast_hv and fast_hvb tracks in the channel to vfilt.
