@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Findings 1 to 9 are those recorded in "Design review of the gelref plan", and cases 10 to 14 come from a second reading of the plan. Both were found by reading and arithmetic, without simulation, and the plan was changed for each without easing any limit of the specification. The tables give the failing case, its severity, the fix, the test or run in this project that covers it, and its present result from the sign-off run of .ci/run on a clean clone of commit fea2a72 on 2026-12-25, with the core's five leaves extracted and the buffer and level shifter as schematics. Open items stand in signoff/pending under the keys named below.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Findings 1 to 9 are those recorded in "Design review of the gelref plan", and cases 10 to 14 come from a second reading of the plan. Both were found by reading and arithmetic, without simulation, and the plan was changed for each without easing any limit of the specification. The tables give the failing case, its severity, the fix, the test or run in this project that covers it, and its present result from the sign-off run of .ci/run on a clean clone of commit fea2a72 on 2026-12-25, with the core's five leaves extracted and the buffer and level shifter as schematics, except where a case says otherwise. Cases 14 and 27 to 40 give results from the sign-off run of commit d5b5df4 on the extracted assembly, or from the single runs that they name. Open items stand in signoff/pending under the keys named below.
 
 Findings of the review
 ----------------------
@@ -44,7 +44,7 @@ Findings of the review
      - ready was a count started when reset was released. On a 1 ms supply ramp, or when vdd dips to 1.5 V, ready rose or stayed high while vref was far from its final value.
      - Risks main and misleads the ADC.
      - The start-up raises good, shifted down to vddd, once the loop runs and the filter has been released. The mode controller synchronises good, counts POWERUP_CYCLES from it and drops ready as soon as good falls.
-     - startup bench, row good_valid, startup_slow bench, row good_valid_slow_ramp, and dip bench, rows dip_recovery, dip_good_falls and good_valid_dip. The controller is not built (pending key mode_control).
+     - startup bench, row good_valid, startup_slow bench, row good_valid_slow_ramp, and dip bench, rows dip_recovery, dip_good_falls and good_valid_dip. The controller's testbench around the model (logic bench, row logic_failures) and the mode bench with the controller (row ready_valid).
      - good_valid 0.18 to 0.53%, met. good_valid_slow_ramp 0.09 to 0.44%, met. After the dip vref is within 0.15% 20 us after the supply returns, met, but good_valid_dip is missed (2.7 to 5.0%, pending).
    * - 6
      - The fast legs of the buffer (about 250 unit devices) were switched at their gates. When they joined, they pulled the shared bias line down to about 0.04 V, both modes were off for about 1.3 us while the line recharged, and vref drifted. No bench toggled fast, so SWITCH_CYCLES had no source.
@@ -112,8 +112,8 @@ Second reading of the plan
      - No planned run takes the binding rows on the extracted whole reference, where the specification takes them.
      - Blocks sign-off of the binding rows.
      - A configuration of kind analog is to run the binding rows on the extracted whole reference.
-     - Every bench of signoff/gelref.toml simulates the core's five extracted leaves. The buffer, level shifter and c_dec are not drawn, and no assembly exists (pending keys layout and extracted_config).
-     - Core leaves extracted; the whole reference waits for its layout.
+     - Every bench of signoff/gelref.toml simulates the extracted assembly of the whole reference, and signoff/assembly.toml holds its DRC, LVS and noise; the loop-gain benches use the extracted leaves.
+     - In the sign-off run of d5b5df4 every binding row was taken on the extracted assembly and met; the missed rows are the project's own crossing rows in signoff/pending.
 
 Review of the changes for the corners
 -------------------------------------
