@@ -239,7 +239,7 @@ These came from the model bench, the controller's testbench, the mode bench with
      - Makes model_error void.
      - The model bench fits VD2, ΔVD and g from power-ups of the core at -25, 35, 95 and 125 C, and the buffer from a block run, and compares the model with the whole extracted reference at the tc bench's eleven temperatures, seven of which the fit never saw.
      - model bench at every corner, row model_error; tests/model.test (a gain off by 2 gives far more than 2 mV); the gain-mirror fault, which moves the fitted gain from 7.66 to 14.9 and fails tc.
-     - See the README's results table for model_error; the fault read tc 888 ppm/C at tt on a copy.
+     - model_error 0.55, 0.68 and 0.45 mV at tt, slow_cold and fast_hot, met; the fault read tc 888 ppm/C at tt on a copy, and the sign-off's fault check caught it.
    * - 28
      - The fit's refusal of a point whose ΔVD is more than 3% from VT ln 8 refuses every point above about 53 C, because the kit's npn13G2 gives 1.5% (-25 C) to 4.4% (125 C) more at every corner. A fit below 53 C misses the reference by 9 mV at 125 C.
      - Blocks model_error.
@@ -251,7 +251,7 @@ These came from the model bench, the controller's testbench, the mode bench with
      - Risks the CI time.
      - The clock starts at 36 us, after good, so that 43 us are clocked; the controller runs in no other analog bench and never on the 1 ms ramp.
      - mode bench at every corner, rows switch_time, mode_kick and ready_valid.
-     - See the README's results table; the CI run's time is given there.
+     - switch_time 408 to 971 ns and ready_valid 0.12 to 0.36 mV, met; the whole CI run took 1678 s.
    * - 30
      - The adc_bridge's band between its two thresholds gives 0, x and 1 at every clock edge, and Verilog counts two rising edges, so ready rose after half its count.
      - Would void the mode bench's controller.
@@ -321,7 +321,7 @@ Three changes to the plan were built in this round: the model's fit points check
      - Leaves the value of POWERUP_CYCLES untested on the transistors.
      - The startup bench now prints the time from the rise of good until vref stays within 0.5 mV, and a project row (powerup_wait) holds it to the 12 us of POWERUP_CYCLES at every corner. The mode bench keeps its late clock for CPU time (case 29).
      - startup bench at every corner, row powerup_wait; tests/post.test, case post-startup-wait.
-     - See the README's results table.
+     - powerup_wait 6.1, 1.3 and 7.4 us at tt, slow_cold and fast_hot, met.
    * - 39
      - The check that ready is never high while vref is off passes a ready that never rises, counts the bench's own kick, and has one settled value for two modes that settle about 0.5 mV apart.
      - Could make the controller's part of the mode bench unable to fail.
