@@ -239,3 +239,15 @@ The table compares single runs at tt of a configuration in which every leaf is e
      - 408 ns / 0.21 mV
 
 The wiring between the leaves moved little. good_valid doubled, because the release of the bypass now drives the channel's long byp and good_hv tracks, and the error while good is high at fast_hot (0.90%) leaves little margin. The charge drawn from c_filt at a toggle changed sign between the two views (about 2.9 fC against -2.5 fC for a rise of fast), which points at the coupling of the fast_hv and fast_hvb tracks in the channel to vfilt.
+
+Gain-cell margins by double injection
+-------------------------------------
+
+pm_gain read cell 1's loop gain as -v(v1a)/v(v1) across one series voltage source. That ratio is the loop gain only where the impedance back into the driver is far below the load's at the crossover. v1a is the high-impedance output of the cell's five-transistor amplifier and v1 carries about 1000 um2 of gate, so the probe read high. Middlebrook's double injection (a voltage run Tv and a current run Ti at the same break, T = (Tv Ti - 1)/(Tv + Ti + 2)) gave 43.7, 50.3 and 36.5 degrees for cell 1 at tt, slow_cold and fast_hot where the probe gave 60.2, 65.7 and 53.5 degrees, so the row was missed at tt and fast_hot. The method was first run on a small deck with a finite driver impedance whose exact margin is 61.2 degrees: double injection reads it within 0.3 degrees and the probe alone 90.1 degrees (tests/loop.test).
+
+At fast_hot cell 1's loop phase drops from -95 to -156 degrees between 150 and 500 kHz, and the old crossover at 370 kHz sat inside that drop. C1 went from 1.35 pF (30 by 30 um) to 2.4 pF (40 by 40 um), which puts the crossover at 165 to 233 kHz. With 45 by 45 um cell 1 reached 77 degrees, at a longer start-up. On its running bias cell 2 then had 54.7 degrees at fast_hot in the cells bench, so C2 went from 600 to 864 fF. Every loop-gain bench now uses double injection, including the PTAT loop and the buffer, whose breaks sit before a gate and read within 0.4 degrees of their probes. Single runs on commit a44be6c gave pm_gain 70.2, 74.0 and 62.8 degrees, cells_pm 68.7, 72.7 and 61.7 degrees and noise 315.9 uV at tt (342.3 before).
+
+Loop-gain operating point
+-------------------------
+
+The loop-gain benches converged only with 5 GOhm from every node to ground and gmin = 1e-10, which put vbg 22.6 mV above its running value at tt and Ib 8.7% high. Without either, and with the start-up's nodes set to their running levels, every loop-gain bench converges at the three corners to the vbg and Ib of a transient power-up within 0.1 mV (1.0129, 1.0147 and 1.0104 V), and prints vbg_v. The cells bench biased the cells with an ideal 1 uA on pb and 0.6 V on vd2, 13 to 92 mV away from the running vbg. It now takes pb and vd2 from the drawn PTAT loop and diode array. At fast_hot pm_buffer's operating points need ngspice's gmin stepping, which makes that bench take about 4 minutes.
