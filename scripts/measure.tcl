@@ -249,3 +249,75 @@ proc measure::window {times values from to} {
     }
     return [list $slicedTimes $slicedValues]
 }
+
+# loop gain from a voltage injection (Tv) and a current injection (Ti) at the same break,
+# T = (Tv Ti - 1) / (Tv + Ti + 2) point by point; every value is a pair {re im}
+proc measure::double_injection {voltageGains currentGains} {
+    if {[llength $voltageGains] != [llength $currentGains]} {
+        error "measure: [llength $voltageGains] points of Tv against [llength $currentGains] of Ti"
+    }
+    set gains {}
+    foreach voltageGain $voltageGains currentGain $currentGains {
+        lassign $voltageGain vr vi
+        lassign $currentGain ir ii
+        set numeratorRe [expr {$vr * $ir - $vi * $ii - 1.0}]
+        set numeratorIm [expr {$vr * $ii + $vi * $ir}]
+        set denominatorRe [expr {$vr + $ir + 2.0}]
+        set denominatorIm [expr {$vi + $ii}]
+        set size [expr {$denominatorRe ** 2 + $denominatorIm ** 2}]
+        if {$size == 0} {
+            error "measure: Tv + Ti + 2 vanishes"
+        }
+        lappend gains [list \
+            [expr {($numeratorRe * $denominatorRe + $numeratorIm * $denominatorIm) / $size}] \
+            [expr {($numeratorIm * $denominatorRe - $numeratorRe * $denominatorIm) / $size}]]
+    }
+    return $gains
+}
+
+# first 0 dB crossing of a loop gain, given as pairs {re im} over rising frequencies, and
+# 180 degrees plus its phase there; the phase is followed from the lowest frequency, where a
+# loop of negative feedback has gain above 1 and a positive real part
+proc measure::phase_margin {frequencies gains} {
+    check_pair $frequencies $gains
+    lassign [lindex $gains 0] re im
+    if {hypot($re, $im) <= 1.0} {
+        error "measure: loop gain at [lindex $frequencies 0] Hz is not above 1"
+    }
+    if {$re <= 0} {
+        error "measure: loop gain at [lindex $frequencies 0] Hz has a negative real part, so its sign is wrong"
+    }
+    set phases {}
+    set decibels {}
+    set previous 0.0
+    foreach gain $gains {
+        lassign $gain re im
+        set size [expr {hypot($re, $im)}]
+        if {$size == 0} {
+            error "measure: loop gain vanishes"
+        }
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        lappend phases $phase
+        lappend decibels [expr {20.0 * log10($size)}]
+        set previous $phase
+    }
+    set count [llength $frequencies]
+    for {set index 1} {$index < $count} {incr index} {
+        set d1 [lindex $decibels $index]
+        if {$d1 < 0} {
+            set d0 [lindex $decibels [expr {$index - 1}]]
+            set f0 [lindex $frequencies [expr {$index - 1}]]
+            set f1 [lindex $frequencies $index]
+            if {$f0 <= 0} {
+                error "measure: frequencies must be positive"
+            }
+            set fraction [expr {$d0 / ($d0 - $d1)}]
+            set crossing [expr {$f0 * ($f1 / $f0) ** $fraction}]
+            set p0 [lindex $phases [expr {$index - 1}]]
+            set p1 [lindex $phases $index]
+            return [list $crossing [expr {180.0 + $p0 + ($p1 - $p0) * $fraction}]]
+        }
+    }
+    error "measure: loop gain never falls below 1 up to [lindex $frequencies end] Hz"
+}

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Figures from the waveforms that a bench wrote into $SIGNOFF_DIR (or the folder given last).
-# Usage: post.tcl kick|main|startup|mode|tc ?folder?
+# Usage: post.tcl kick|main|startup|mode|tc|loop ?folder?
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -195,9 +195,66 @@ proc tc {} {
     figure tc_ppm [measure::box_tc $temperatures $vref]
 }
 
+# loop gains at the break points of a bench, one pair of records for each break:
+# loop_NAME.v.txt holds Tv = -v(driver)/v(load) of the voltage run, and loop_NAME.i.txt
+# Ti = -i(driver)/i(load) of the current run. NAME gives the figure NAME_deg and may carry
+# a case after a dot, and each figure takes the least margin of its cases. pm_deg is the least
+# margin of every break, and NAME_probe_deg the margin that Tv alone would give.
+proc complex_column {path} {
+    set columns [measure::read_columns $path]
+    if {[llength $columns] != 3} {
+        error "post: $path has [llength $columns] columns, expected frequency, real and imaginary"
+    }
+    lassign $columns frequencies reals imaginaries
+    return [list $frequencies [lmap re $reals im $imaginaries {list $re $im}]]
+}
+
+proc loop {} {
+    set records [lsort [glob -nocomplain -directory [folder] loop_*.v.txt]]
+    if {[llength $records] == 0} {
+        error "post: no loop records in [folder]"
+    }
+    foreach record $records {
+        set case [string range [file tail $record] 5 end-6]
+        set name [lindex [split $case .] 0]
+        lassign [complex_column $record] frequencies voltageGains
+        lassign [complex_column [file join [folder] loop_$case.i.txt]] currentFrequencies currentGains
+        if {$frequencies ne $currentFrequencies} {
+            error "post: the voltage and current runs of $case have different frequencies"
+        }
+        set gains [measure::double_injection $voltageGains $currentGains]
+        lassign [measure::phase_margin $frequencies $gains] crossing margin
+        lassign [measure::phase_margin $frequencies $voltageGains] - probe
+        if {![info exists margins($name)] || $margin < $margins($name)} {
+            set margins($name) $margin
+            set crossings($name) $crossing
+        }
+        if {![info exists probes($name)] || $probe < $probes($name)} {
+            set probes($name) $probe
+        }
+    }
+
+    set names [lsort [array names margins]]
+    if {"pm" in $names && [llength $names] > 1} {
+        error "post: a break named pm stands beside others"
+    }
+    set least ""
+    foreach name $names {
+        if {$name ne "pm"} {
+            figure ${name}_deg $margins($name)
+        }
+        figure ${name}_probe_deg $probes($name)
+        figure ${name}_ugf_khz [expr {$crossings($name) / 1e3}]
+        if {$least eq "" || $margins($name) < $least} {
+            set least $margins($name)
+        }
+    }
+    figure pm_deg $least
+}
+
 set kind [lindex $argv 0]
-if {$kind ni {kick main startup mode tc}} {
-    puts stderr "usage: post.tcl kick|main|startup|mode|tc ?folder?"
+if {$kind ni {kick main startup mode tc loop}} {
+    puts stderr "usage: post.tcl kick|main|startup|mode|tc|loop ?folder?"
     exit 2
 }
 if {[catch {$kind} message]} {
