@@ -1,4 +1,4 @@
-buffer: loop gain of the buffer alone in both modes, biased by a kit NMOS mirror and loaded with c_dec's four plates
+buffer: loop gain of the buffer alone by double injection in both modes, biased by a kit NMOS mirror and loaded with c_dec's four plates
 .param mode=1
 vdd vdd 0 {vdd}
 x1 vdd 0 vinp vinn vout ibias fast_hv fast_hvb buffer
@@ -18,7 +18,8 @@ vfastb fastb_drive 0 {(1-mode)*vdd}
 rfastb fastb_drive fast_hvb 1k
 
 * loop broken between vout and vinn; c_dec's four plates on vout
-vprobe vinn vout dc 0 ac 1
+vprobe vout vinn dc 0 ac 0
+iinject 0 vinn dc 0 ac 0
 xc1 vout 0 cap_cmim w=40.8u l=40.8u
 xc2 vout 0 cap_cmim w=40.8u l=40.8u
 xc3 vout 0 cap_cmim w=40.8u l=40.8u
@@ -27,28 +28,29 @@ xc4 vout 0 cap_cmim w=40.8u l=40.8u
 
 .control
 set num_threads=1
-let margins = vector(2) - 1
 let supply = vector(2)
 let index = 0
 foreach mode 1 0
+  set figure = pm_lp
+  if $mode = 1
+    set figure = pm_fast
+  end
   alterparam mode=$mode
   reset
   op
   let supply[index] = -1e6*i(vdd)
   let offset = 1e3*(v(vout) - v(vinp))
   echo "offset_mv_mode_$mode = $&offset"
+  alter vprobe acmag=1
+  alter iinject acmag=0
   ac dec 40 10 1g
-  let loop = -v(vout)/v(vinn)
-  let gain = db(loop)
-  let phase = 180/pi*cph(loop)
-  let ugf = -1
-  let phase_ugf = -999
-  meas ac ugf when gain=0 fall=1
-  meas ac phase_ugf find phase at=ugf
-  if ugf > 0
-    let margins[index] = 180 + phase_ugf
-  end
-  echo "ugf_mhz_mode_$mode = $&ugf"
+  let tv = -v(vout)/v(vinn)
+  wrdata loop_{$figure}.v.txt tv
+  alter vprobe acmag=0
+  alter iinject acmag=1
+  ac dec 40 10 1g
+  let ti = -i(vprobe)/(i(vprobe) + 1)
+  wrdata loop_{$figure}.i.txt ti
   let index = index + 1
 end
 
@@ -56,20 +58,5 @@ let idd_fast_ua = supply[0]
 let idd_lp_ua = supply[1]
 echo "idd_fast_ua = $&idd_fast_ua"
 echo "idd_lp_ua = $&idd_lp_ua"
-
-* a mode whose loop never crossed 0 dB leaves no figure
-if margins[0] > 0
-  if margins[1] > 0
-    let pm_fast_deg = margins[0]
-    let pm_lp_deg = margins[1]
-    let pm_deg = pm_fast_deg
-    if pm_lp_deg < pm_deg
-      let pm_deg = pm_lp_deg
-    end
-    echo "pm_fast_deg = $&pm_fast_deg"
-    echo "pm_lp_deg = $&pm_lp_deg"
-    echo "pm_deg = $&pm_deg"
-  end
-end
 .endc
 .end

@@ -1,52 +1,56 @@
-cells: loop gains of the two gain cells alone, 1 uA on pb, each broken at its amplifier output
-.param ac_cell1=1 ac_cell2=0
+cells: loop gains of the two gain cells by double injection on the drawn diodes and PTAT loop, each broken at its amplifier output
 vdd vdd 0 {vdd}
 x1 vdd 0 vd2 pb v1a v1 vbga vbg gain_cells
 
-* bias as the PTAT loop gives it at 27 C
-xpb pb pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 m=1
-ipb pb 0 1u
-vd2 vd2 0 0.6
+* vd2 and pb from the drawn diodes and PTAT loop, without the start-up, so that vbg sits at
+* its running value; a fixed 0.6 V and 1 uA put it 24 mV low at slow_cold and 92 mV high
+* at fast_hot
+xnpn vd1 vd2 0 npn_array
+xptat vdd 0 vd1 vd2 pb nb ibuf amp amp ptat_loop
+xload ibuf ibuf vdd vdd sg13_hv_pmos w=4u l=8u ng=1 m=1
 
-vprobe_cell1 v1a v1 dc 0 ac {ac_cell1}
-vprobe_cell2 vbga vbg dc 0 ac {ac_cell2}
-.nodeset v(v1)=0.75 v(vbg)=1.0
+vprobe_cell1 v1a v1 dc 0 ac 0
+vprobe_cell2 vbga vbg dc 0 ac 0
+iinject_cell1 0 v1 dc 0 ac 0
+iinject_cell2 0 vbg dc 0 ac 0
+.nodeset v(pb)={vdd-1.03} v(nb)=0.77 v(amp)=1.27 v(xptat.d2)=0.77
+.nodeset v(v1)=0.75 v(v1a)=0.75 v(vbg)=1.02 v(vbga)=1.02
+.nodeset v(x1.nc)=0.77 v(x1.x1)=0.77 v(x1.x2)=0.77 v(x1.da_low)=0 v(x1.nc_low)=0
+
+* Ib in uA: the 16 units of Q2 carry 1 uA at the lone unit's density
+.include $ROOT/bench/ib_probe.spice
+bib ib_probe 0 v=exp((v(vd2)-v(vunit))/(8.617333e-5*(temper+273.15)))
 
 .control
 set num_threads=1
-save v(v1a) v(v1) v(vbga) v(vbg)
+save v(v1a) v(v1) v(vbga) v(vbg) v(ib_probe) i(vprobe_cell1) i(vprobe_cell2)
 op
+let ib_ua = v(ib_probe)
 let vbg_v = v(vbg)
+echo "ib_ua = $&ib_ua"
 echo "vbg_v = $&vbg_v"
 
 * cell 1
+alter vprobe_cell1 acmag=1
 ac dec 40 10 100meg
-let loop1 = -v(v1a)/v(v1)
-let mag1 = db(loop1)
-let phase1 = 180*cph(loop1)/pi
-meas ac ugf1_hz when mag1=0 fall=1
-meas ac phase1_ugf find phase1 at=ugf1_hz
-let pm1_deg = 180 + phase1_ugf
-echo "pm1_deg = $&pm1_deg"
-set pm1 = "$&pm1_deg"
+let tv = -v(v1a)/v(v1)
+wrdata loop_pm1.v.txt tv
+alter vprobe_cell1 acmag=0
+alter iinject_cell1 acmag=1
+ac dec 40 10 100meg
+let ti = -i(vprobe_cell1)/(i(vprobe_cell1) + 1)
+wrdata loop_pm1.i.txt ti
+alter iinject_cell1 acmag=0
 
 * cell 2
-alter vprobe_cell1 acmag=0
 alter vprobe_cell2 acmag=1
 ac dec 40 10 100meg
-let loop2 = -v(vbga)/v(vbg)
-let mag2 = db(loop2)
-let phase2 = 180*cph(loop2)/pi
-meas ac ugf2_hz when mag2=0 fall=1
-meas ac phase2_ugf find phase2 at=ugf2_hz
-let pm2_deg = 180 + phase2_ugf
-echo "pm2_deg = $&pm2_deg"
-
-* the second ac is a new plot, so the first margin is carried in a variable
-let pm_deg = $pm1
-if pm2_deg < pm_deg
-  let pm_deg = pm2_deg
-end
-echo "pm_deg = $&pm_deg"
+let tv = -v(vbga)/v(vbg)
+wrdata loop_pm2.v.txt tv
+alter vprobe_cell2 acmag=0
+alter iinject_cell2 acmag=1
+ac dec 40 10 100meg
+let ti = -i(vprobe_cell2)/(i(vprobe_cell2) + 1)
+wrdata loop_pm2.i.txt ti
 .endc
 .end

@@ -1,4 +1,4 @@
-pm_buffer: buffer loop gain on the core's own bias and vfilt, both modes, 10 pF and 11 pF
+pm_buffer: buffer loop gain by double injection on the core's own bias and vfilt, both modes, 10 pF and 11 pF
 .include $ROOT/netlist/core.spice
 
 .param mode=1 side=81.65u
@@ -20,7 +20,8 @@ cw_vfilt vfilt 0 40f
 
 * loop broken between vout (driver) and vinn (gates)
 xbuffer vdd 0 vfilt vinn vout ibuf fast_hv fast_hvb buffer
-vprobe vinn vout dc 0 ac 1
+vprobe vout vinn dc 0 ac 0
+iinject 0 vinn dc 0 ac 0
 
 * driver-side load: c_dec (81.65u for 10 pF, 85.63u for 11 pF) and the idle kick switch
 xdecouple vout 0 cap_cmim w={side} l={side}
@@ -28,19 +29,8 @@ xkick kick 0 cap_cmim w=25.82u l=25.82u
 xground kick vdd 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 xconnect vout 0 kick 0 sg13_hv_nmos w=20u l=0.45u ng=4
 
-* .op alone does not find the running state; node sets start it there, and gmin = 1e-10
-* with 20 GOhm from every node to ground lets it converge; 5 and 10 GOhm stopped converging at tt
-* once the start-up took its present form
-.option gmin=1e-10 rshunt=2e10
-.nodeset v(xcore.pb)={vdd-1.03} v(xcore.nb)=0.77 v(pamp)=1.27
-.nodeset v(v1)=0.75 v(vbg)=1.02 v(vfilt)=1.02 v(vout)=1.02 v(vinn)=1.02
-.nodeset v(xcore.xgain.nc)=0.77 v(xcore.xgain.x1)=0.77 v(xcore.xgain.x2)=0.77
-.nodeset v(xcore.xptat.d2)=0.77
-.nodeset v(good_hv)={vdd} v(xcore.byp)=0 v(xcore.xstart.delay)={vdd}
-.nodeset v(xcore.xstart.hold)=0.02 v(xcore.xstart.running)={vdd-0.04}
-.nodeset v(xcore.xstart.stopped)=0 v(xcore.xstart.delay_b)=0
-.nodeset v(xcore.xstart.delay_buf)={vdd}
-.nodeset v(xcore.xstart.head_low)=0 v(xcore.xgain.da_low)=0 v(xcore.xgain.nc_low)=0 v(vunit)=0.6
+.include $ROOT/bench/core_nodesets.spice
+.nodeset v(pamp)=1.27 v(v1)=0.75 v(vout)=1.02 v(vinn)=1.02
 
 * the buffer's own nodes in the selected mode; without them low power does not converge at
 * fast_hot, where the fast legs' nodes sit at the rails
@@ -59,69 +49,53 @@ bib ib_probe 0 v=exp((v(xcore.vd2)-v(vunit))/(8.617333e-5*(temper+273.15)))
 
 .control
 set num_threads=1
-let results = vector(8) - 1
+save v(vout) v(vinn) v(vbg) v(ib_probe) i(vprobe)
 let currents = vector(4)
+let levels = vector(4)
 let index = 0
 foreach mode 1 0
+  set figure = pm_lp
+  if $mode = 1
+    set figure = pm_fast
+  end
   foreach side 81.65u 85.63u
     alterparam mode=$mode
     alterparam side=$side
     reset
     op
-    let currents[index/2] = v(ib_probe)
+    let currents[index] = v(ib_probe)
+    let levels[index] = v(vbg)
+    alter vprobe acmag=1
+    alter iinject acmag=0
     ac dec 40 10 1g
-    let loop = -v(vout)/v(vinn)
-    let gain = db(loop)
-    let phase = 180/pi*cph(loop)
-    let ugf = -1
-    let phase_ugf = -999
-    let dc_gain = -999
-    meas ac ugf when gain=0 fall=1
-    meas ac phase_ugf find phase at=ugf
-    meas ac dc_gain find gain at=10
-    if ugf > 0
-      let results[index] = 180 + phase_ugf
-      let results[index+1] = ugf/1e6
-    end
-    echo "loop gain at 10 Hz, mode $mode, side $side: $&dc_gain dB"
-    let index = index + 2
+    let tv = -v(vout)/v(vinn)
+    wrdata loop_{$figure}.{$side}.v.txt tv
+    alter vprobe acmag=0
+    alter iinject acmag=1
+    ac dec 40 10 1g
+    let ti = -i(vprobe)/(i(vprobe) + 1)
+    wrdata loop_{$figure}.{$side}.i.txt ti
+    let index = index + 1
   end
 end
 
-* Ib of the least running of the four operating points
+* Ib of the least running of the four operating points, and the range of vbg
 let ib_ua = currents[0]
+let vbg_low = levels[0]
+let vbg_high = levels[0]
 foreach slot 1 2 3
   if currents[$slot] < ib_ua
     let ib_ua = currents[$slot]
   end
+  if levels[$slot] < vbg_low
+    let vbg_low = levels[$slot]
+  end
+  if levels[$slot] > vbg_high
+    let vbg_high = levels[$slot]
+  end
 end
 echo "ib_ua = $&ib_ua"
-
-let pm_fast = results[0]
-let pm_lp = results[4]
-if results[2] < pm_fast
-  let pm_fast = results[2]
-end
-if results[6] < pm_lp
-  let pm_lp = results[6]
-end
-let ugf_fast = results[1]
-let ugf_lp = results[5]
-let ugf_fast_11p = results[3]
-let ugf_lp_11p = results[7]
-if ugf_fast > 0
-  if ugf_fast_11p > 0
-    echo "pm_fast_deg = $&pm_fast"
-    echo "ugf_fast_mhz = $&ugf_fast"
-    echo "ugf_fast_11p_mhz = $&ugf_fast_11p"
-  end
-end
-if ugf_lp > 0
-  if ugf_lp_11p > 0
-    echo "pm_lp_deg = $&pm_lp"
-    echo "ugf_lp_mhz = $&ugf_lp"
-    echo "ugf_lp_11p_mhz = $&ugf_lp_11p"
-  end
-end
+echo "vbg_v = $&vbg_low"
+echo "vbg_high_v = $&vbg_high"
 .endc
 .end

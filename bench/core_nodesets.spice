@@ -1,0 +1,11 @@
+* running state of the core's own nodes, for the loop-gain benches' operating point;
+* .op alone does not find it on the high-impedance nodes
+.nodeset v(xcore.pb)={vdd-1.03} v(xcore.nb)=0.77
+.nodeset v(vbg)=1.02 v(vfilt)=1.02
+.nodeset v(xcore.xgain.nc)=0.77 v(xcore.xgain.x1)=0.77 v(xcore.xgain.x2)=0.77
+.nodeset v(xcore.xptat.d2)=0.77
+.nodeset v(good_hv)={vdd} v(xcore.byp)=0 v(xcore.xstart.delay)={vdd}
+.nodeset v(xcore.xstart.hold)=0.02 v(xcore.xstart.running)={vdd-0.04}
+.nodeset v(xcore.xstart.stopped)=0 v(xcore.xstart.delay_b)=0
+.nodeset v(xcore.xstart.delay_buf)={vdd}
+.nodeset v(xcore.xstart.head_low)=0 v(xcore.xgain.da_low)=0 v(xcore.xgain.nc_low)=0 v(vunit)=0.6
