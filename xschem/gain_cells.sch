@@ -179,10 +179,10 @@ C {devices/lab_pin.sym} 1980 590 0 1 {name=l125 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 1980 650 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 620 0 0 {name=l127 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 1980 620 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2240 620 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2240 620 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 590 0 0 {name=l129 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 2240 650 0 0 {name=l130 sig_type=std_logic lab=v1a}
-T {1.35 pF across the amplifier splits the poles. The halves at twice the length load v1 four times more, and the faster da of the smaller cell 2 mirror costs 4 degrees at 1 pF} 2220 665 0 0 0.15 0.15 {}
+T {2.4 pF across the amplifier splits the poles and keeps the crossover below the loop's phase drop near 300 kHz, where v1 carries 1000 um2 of gate. 1.35 pF left 37 degrees at fast_hot} 2220 665 0 0 0.15 0.15 {}
 T {cell 2 input pair} 0 770 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 860 0 0 {name=MP2I1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l131 sig_type=std_logic lab=vdd}

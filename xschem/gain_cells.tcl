@@ -39,7 +39,7 @@ pmos MP1X v1a x1 t1 t1 4u 4u 1 "x1 drives the inverting side"
 pmos MP1Y m1 y1 t1 t1 4u 4u 1
 nmos MN1O v1a m1 vss vss 4u 8u 1
 nmos MN1M m1 m1 vss vss 4u 8u 1
-mim C1 x1 v1a 30e-6 30e-6 "1.35 pF across the amplifier splits the poles. The halves at twice the length load v1 four times more, and the faster da of the smaller cell 2 mirror costs 4 degrees at 1 pF"
+mim C1 x1 v1a 40e-6 40e-6 "2.4 pF across the amplifier splits the poles and keeps the crossover below the loop's phase drop near 300 kHz, where v1 carries 1000 um2 of gate. 1.35 pF left 37 degrees at fast_hot"
 
 group "cell 2 input pair"
 pmos MP2I1 s2i pb vdd vdd 2u 4u 1
