@@ -364,7 +364,7 @@ C {devices/lab_pin.sym} 1980 1550 0 1 {name=l259 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 1980 1610 0 1 {name=l260 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 1580 0 0 {name=l261 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 1980 1580 0 1 {name=l262 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2240 1580 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2240 1580 0 0 {name=C2 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2240 1550 0 0 {name=l263 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 2240 1610 0 0 {name=l264 sig_type=std_logic lab=vbga}
-T {600 fF, the filter on vbga adds its own zero} 2220 1625 0 0 0.15 0.15 {}
+T {864 fF, the filter on vbga adds its own zero. 600 fF left 55 degrees at fast_hot without the filter} 2220 1625 0 0 0.15 0.15 {}

@@ -81,6 +81,6 @@ pmos MP2X vbga x2 t2 t2 4u 4u 1 "x2 drives the inverting side"
 pmos MP2Y m2 y2 t2 t2 4u 4u 1
 nmos MN2O vbga m2 vss vss 4u 8u 1
 nmos MN2M m2 m2 vss vss 4u 8u 1
-mim C2 x2 vbga 20e-6 20e-6 "600 fF, the filter on vbga adds its own zero"
+mim C2 x2 vbga 24e-6 24e-6 "864 fF, the filter on vbga adds its own zero. 600 fF left 55 degrees at fast_hot without the filter"
 
 schematic::end
