@@ -1,19 +1,13 @@
 gelref main: power-up in fast mode, then a conversion of ten kicks
 .include $ROOT/bench/harness.spice
 .include $ROOT/bench/kick.spice
-
-vsup supply 0 pwl(0 0 10u {vdd})
-rsup supply vdd 1
-vfast fast_drive 0 {vddd}
-
-* kicks every 125 ns from 40 us: hold released, connected 2 ns later for 110 ns, held again
-vhold hold_drive 0 pulse({vdd} 0 39.998u 1n 1n 120n 125n 10)
-vconn conn_drive 0 pulse(0 {vdd} 40u 1n 1n 110n 125n 10)
+.include $ROOT/bench/conversion.spice
 
 .save v(vref) v(conn) v(ib_probe)
 .control
 set num_threads=1
-tran 1n 41.5u 39.9u
+* without TMAX the step is capped at TSTEP, 1 ns, over the whole power-up: 41,500 steps
+tran 1n 41.5u 39.9u 10n
 if length(time) < 100
   echo "main: transient did not run"
   quit 1
