@@ -11,10 +11,14 @@ vfast fast_drive 0 {vddd}
 vhold hold_drive 0 pwl(0 {vdd} 49.998u {vdd} 49.999u 0)
 vconn conn_drive 0 pwl(0 0 50u 0 50.001u {vdd})
 
+* a breakpoint every 1 ns from 50 to 50.2 us, where the settling is read
+vgrid grid 0 pulse(0 1 50u 1n 1n 1n 4n 50)
+rgrid grid 0 1meg
+
 .save v(vref) v(conn) i(vsup) i(vlogic) v(ib_probe)
 .control
 set num_threads=1
-tran 0.1n 53.5u 48u 1n
+tran 0.1n 53.5u 48u 10n
 if length(time) < 100
   echo "kick_fast: transient did not run"
   quit 1

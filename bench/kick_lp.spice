@@ -14,7 +14,7 @@ vconn conn_drive 0 pwl(0 0 50u 0 50.001u {vdd})
 .save v(vref) v(conn) i(vsup) i(vlogic) v(ib_probe)
 .control
 set num_threads=1
-tran 0.1n 54u 48u 1n
+tran 0.1n 54u 48u 10n
 if length(time) < 100
   echo "kick_lp: transient did not run"
   quit 1
