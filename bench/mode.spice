@@ -11,11 +11,14 @@ vconn conn_drive 0 pwl(0 0 70u 0 70.001u {vdd})
 * mode_control through d_cosim; fast_drive feeds the harness's kit buffer
 * the clock starts at 36 us, after good, so the power-up wait ends at 48 us and the cosimulation
 * spans 43 us rather than the whole run
-vclk clk_drive 0 pulse(0 {vddd} 36.005u 0.5n 0.5n 9.5n 20n)
+* the 50 MHz clock is a digital source rather than an analog pulse through a bridge: each edge of
+* the pulse was a breakpoint that cut the analog step, 4300 of them, and took most of the run
+aclock [clk] clock_source
+.model clock_source d_source(input_file="clock.txt")
 vreset reset_drive 0 pwl(0 0 36.5u 0 36.501u {vddd})
 vrequest request_drive 0 pwl(0 0 50u 0 50.001u {vddd} 60u {vddd} 60.001u 0
 + 73u 0 73.001u {vddd} 74u {vddd} 74.001u 0 75u 0 75.001u {vddd} 76u {vddd} 76.001u 0)
-abridge_in [clk_drive reset_drive request_drive good] [clk rst_n fast_req good_sync] logic_in
+abridge_in [reset_drive request_drive good] [rst_n fast_req good_sync] logic_in
 acontrol [clk rst_n fast_req good_sync] [fast_out ready_out] controller
 abridge_out [fast_out ready_out] [fast_drive ready] logic_out
 rready ready 0 100k
@@ -36,7 +39,9 @@ gcal 0 xdut.vfilt cal_drive 0 1u
 .control
 set num_threads=1
 shell iverilog -g2012 -o mode_control.vvp $ROOT/rtl/mode_control.sv
-tran 1n 79u 49u
+* rising edges where the pulse of 0.5 ns edges crossed vddd/2, plus the bridge's 1 ns
+shell tclsh $ROOT/bench/clock.tcl 36.00625e-6 20e-9 79e-6 clock.txt
+tran 1n 79u 49u 10n
 if length(time) < 100
   echo "mode: transient did not run"
   quit 1
