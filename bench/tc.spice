@@ -14,7 +14,7 @@ set vref_list = ( )
 set ib_list = ( )
 foreach t -25 -10 5 20 35 50 65 80 95 110 125
   option temp=$t
-  tran 20n 40u
+  tran 20n 40u 0 200n
   if length(time) < 100
     echo "tc: transient at $t C did not run"
     quit 1
