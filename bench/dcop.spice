@@ -10,7 +10,7 @@ vfast fast_drive 0 {vddd}
 .save v(vref) v(ib_probe)
 .control
 set num_threads=1
-tran 20n 30u
+tran 20n 30u 0 200n
 if length(time) < 100
   echo "dcop: transient did not run"
   quit 1

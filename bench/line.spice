@@ -10,7 +10,7 @@ vfast fast_drive 0 {vddd}
 .save v(vref) v(ib_probe)
 .control
 set num_threads=1
-tran 10n 55u 29u
+tran 10n 55u 29u 100n
 if length(time) < 100
   echo "line: transient did not run"
   quit 1

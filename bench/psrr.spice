@@ -10,7 +10,7 @@ vfast fast_drive 0 {vddd}
 .save v(vref) v(vdd) v(ib_probe)
 .control
 set num_threads=1
-tran 2n 40u 35u
+tran 2n 40u 35u 20n
 if length(time) < 100
   echo "psrr: transient did not run"
   quit 1

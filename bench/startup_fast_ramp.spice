@@ -8,7 +8,7 @@ vfast fast_drive 0 0
 .save v(vref) v(good) v(ib_probe)
 .control
 set num_threads=1
-tran 10n 40u
+tran 10n 40u 0 50n
 let ib = v(ib_probe)
 let ib_end = ib[length(ib)-1]
 echo "ib_ua = $&ib_end"
