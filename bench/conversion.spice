@@ -7,7 +7,7 @@ vfast fast_drive 0 {vddd}
 vhold hold_drive 0 pulse({vdd} 0 39.998u 1n 1n 120n 125n 10)
 vconn conn_drive 0 pulse(0 {vdd} 40u 1n 1n 110n 125n 10)
 
-* a breakpoint every 1 ns over the conversion, off the circuit; the decks' TMAX of 10 ns holds over
+* a breakpoint every 2 ns over the conversion, off the circuit; the decks' TMAX of 10 ns holds over
 * the power-up, and 10 ns steps during the kicks moved the error after each kick by 11 uV
-vgrid grid 0 pulse(0 1 39.998u 1n 1n 1n 4n 315)
+vgrid grid 0 pulse(0 1 39.998u 2n 2n 2n 8n 158)
 rgrid grid 0 1meg

@@ -16,6 +16,8 @@ vgrid grid 0 pulse(0 1 50u 1n 1n 1n 4n 50)
 rgrid grid 0 1meg
 
 .save v(vref) v(conn) i(vsup) i(vlogic) v(ib_probe)
+* KLU: at slow_cold the default sparse solver spends most of the run factoring
+.options klu
 .control
 set num_threads=1
 tran 0.1n 53.5u 48u 10n

@@ -12,6 +12,8 @@ vhold hold_drive 0 pwl(0 {vdd} 49.998u {vdd} 49.999u 0)
 vconn conn_drive 0 pwl(0 0 50u 0 50.001u {vdd})
 
 .save v(vref) v(conn) i(vsup) i(vlogic) v(ib_probe)
+* KLU: at slow_cold the default sparse solver spends most of the run factoring
+.options klu
 .control
 set num_threads=1
 tran 0.1n 54u 48u 10n

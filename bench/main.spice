@@ -4,6 +4,8 @@ gelref main: power-up in fast mode, then a conversion of ten kicks
 .include $ROOT/bench/conversion.spice
 
 .save v(vref) v(conn) v(ib_probe)
+* KLU: at slow_cold the default sparse solver spends most of the run factoring
+.options klu
 .control
 set num_threads=1
 * without TMAX the step is capped at TSTEP, 1 ns, over the whole power-up: 41,500 steps

@@ -36,6 +36,8 @@ vcal cal_drive 0 pwl(0 0 77u 0 77.001u 1 77.021u 1 77.022u 0)
 gcal 0 xdut.vfilt cal_drive 0 1u
 
 .save v(vref) v(fast_drive) v(conn) v(ib_probe) v(xdut.vfilt) v(xdut.vbg) v(cal_drive) v(ready)
+* KLU: at slow_cold the default sparse solver spends most of the run factoring
+.options klu
 .control
 set num_threads=1
 shell iverilog -g2012 -o mode_control.vvp $ROOT/rtl/mode_control.sv

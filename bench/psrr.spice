@@ -8,6 +8,8 @@ vripple vdd supply sin(0 10m 1meg 30u 0 0)
 vfast fast_drive 0 {vddd}
 
 .save v(vref) v(vdd) v(ib_probe)
+* KLU: at slow_cold the default sparse solver spends most of the run factoring
+.options klu
 .control
 set num_threads=1
 tran 2n 40u 35u 20n

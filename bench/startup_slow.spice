@@ -6,6 +6,8 @@ rsup supply vdd 1
 vfast fast_drive 0 0
 
 .save v(vref) v(good) v(ib_probe)
+* KLU: at slow_cold the default sparse solver spends most of the run factoring
+.options klu
 .control
 set num_threads=1
 tran 100n 1.05m 0 1u

@@ -8,6 +8,8 @@ rsup supply vdd 1
 vfast fast_drive 0 {vddd}
 
 .save v(vref) v(ib_probe)
+* KLU: at slow_cold the default sparse solver spends most of the run factoring
+.options klu
 .control
 set num_threads=1
 set vref_list = ( )
