@@ -45,7 +45,7 @@ foreach t -25 35 95 125
 end
 
 option temp=$&corner_temp
-tran 0.2n 18u 0 0.5n
+tran 0.2n 18u 0 2n
 if length(time) < 100
   echo "buffer_block: transient did not run"
   quit 1

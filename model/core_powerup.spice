@@ -28,7 +28,7 @@ blaw law 0 v=v(vunit)-v(vunit_low)
 set num_threads=1
 foreach t -25 35 95 125
   option temp=$t
-  tran 20n 40u
+  tran 20n 40u 0 200n
   if length(time) < 100
     echo "core_powerup: transient at $t C did not run"
     quit 1
