@@ -41,7 +41,7 @@ gcal 0 xdut.vfilt cal_drive 0 1u
 .control
 set num_threads=1
 shell iverilog -g2012 -o mode_control.vvp $ROOT/rtl/mode_control.sv
-* rising edges where the pulse of 0.5 ns edges crossed vddd/2, plus the bridge's 1 ns
+* first rising edge 1.25 ns after 36.005 us, where the earlier pulse clock reached the controller
 shell tclsh $ROOT/bench/clock.tcl 36.00625e-6 20e-9 79e-6 clock.txt
 tran 1n 79u 49u 10n
 if length(time) < 100
