@@ -8,13 +8,15 @@ rsup supply vdd 1
 vfast fast_drive 0 {vddd}
 
 .save v(vref) v(ib_probe)
+* KLU: at slow_cold the default sparse solver spends most of the run factoring
+.options klu
 .control
 set num_threads=1
 set vref_list = ( )
 set ib_list = ( )
 foreach t -25 -10 5 20 35 50 65 80 95 110 125
   option temp=$t
-  tran 20n 40u
+  tran 20n 40u 0 200n
   if length(time) < 100
     echo "tc: transient at $t C did not run"
     quit 1
