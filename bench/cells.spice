@@ -1,6 +1,7 @@
 cells: loop gains of the two gain cells by double injection on the drawn diodes and PTAT loop, each broken at its amplifier output
 vdd vdd 0 {vdd}
-x1 vdd 0 vd2 pb v1a v1 vbga vbg gain_cells
+* release low, as after the start-up, so the precharges draw no current
+x1 vdd 0 vd2 pb v1a v1 vbga vbg 0 gain_cells
 
 * vd2 and pb from the drawn diodes and PTAT loop, without the start-up, so that vbg sits at
 * its running value; a fixed 0.6 V and 1 uA put it 24 mV low at slow_cold and 92 mV high

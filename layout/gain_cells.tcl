@@ -15,7 +15,7 @@ set y [place::row gain_cells $y {dummy:sg13_hv_pmos:1.82:24:vdd m2c1 m2d1 m2d2 m
 # pb units, the tail of cell 1 interleaved with its nc feed
 set y [place::row gain_cells $y {mp1t1 mp1c1 mp1t2 mp1t3 mp1c2 mp1t4 mp1a1 mp1a2 mp1a3 mp1a4}]
 set y [place::row gain_cells $y {mp2i1 mp2i2 mp2o1 mp2o2 mp2o3 mp2o4 mp2a1 mp2a2 mp2a3 mp2a4}]
-set y [place::row gain_cells $y {mp2k mp2h1 mp2h2 mp1k mp1h1 mp1h2 mp1h3 mp1h4}]
+set y [place::row gain_cells $y {mp2r mp2k mp2h1 mp2h2 mp1r mp1k mp1h1 mp1h2 mp1h3 mp1h4 mprl mnrl}]
 set y [place::row gain_cells $y {c1 c2}]
 
 place::finish

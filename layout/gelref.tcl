@@ -9,16 +9,16 @@ set ports {vdd vss vddd fast good vref}
 set blocks {
     ptat_loop     below 0 {vdd vdd vss vss vd1 vd1 vd2 vd2 pb pb nb nb ibuf ibuf ao pamp ag pamp}
     npn_array     below 12 {vd1 vd1 vd2 vd2 vss vss}
-    gain_cells    below 12 {vdd vdd vss vss vd2 vd2 pb pb v1a v1 v1 v1 vbga vbg vbg vbg}
+    gain_cells    below 12 {vdd vdd vss vss vd2 vd2 pb pb v1a v1 v1 v1 vbga vbg vbg vbg release release}
     level_shifter above 30 {vdd vdd vss vss vddd vddd fast fast fast_hv fast_hv fast_hvb fast_hvb good_hv good_hv good good}
-    startup       above 12 {vdd vdd vss vss pb pb nb nb vbg vbg byp byp good_hv good_hv}
+    startup       above 12 {vdd vdd vss vss pb pb nb nb vbg vbg byp byp good_hv good_hv release release}
     filter        above 12 {vdd vdd vss vss vbg vbg vfilt vfilt byp byp bypb good_hv}
     buffer        above 12 {vdd vdd vss vss vinp vfilt vinn vref vout vref ibias ibuf fast_hv fast_hv fast_hvb fast_hvb}
     c_dec         above 12 {vref vref vss vss}
 }
 
 # supplies first and wide, then the quiet nodes away from the switching lines
-set tracks {vss vdd vd1 vd2 pamp nb pb ibuf v1 vbg vfilt vref byp good_hv good fast_hvb fast_hv fast vddd}
+set tracks {vss vdd vd1 vd2 pamp nb pb ibuf v1 vbg vfilt vref release byp good_hv good fast_hvb fast_hv fast vddd}
 set wide {vss vdd}
 set pitch 1.2
 set wide_pitch 5.0

@@ -5,8 +5,8 @@
 .subckt core_loops vdd vss vfilt ibuf good_hv ao ag v1a v1 vbga vbg
 xnpn vd1 vd2 vss npn_array
 xptat vdd vss vd1 vd2 pb nb ibuf ao ag ptat_loop
-xstart vdd vss pb nb vbg byp good_hv startup
-xgain vdd vss vd2 pb v1a v1 vbga vbg gain_cells
+xstart vdd vss pb nb vbg byp good_hv release startup
+xgain vdd vss vd2 pb v1a v1 vbga vbg release gain_cells
 xfilt vdd vss vbga vfilt byp good_hv filter
 
 * wire loads, estimated for a core of about 150 um by 150 um

@@ -7,8 +7,8 @@
 .subckt gelref vdd vss vddd fast good vref
 xnpn vd1 vd2 vss npn_array
 xptat vdd vss vd1 vd2 pb nb ibuf pamp pamp ptat_loop
-xstart vdd vss pb nb vbg byp good_hv startup
-xgain vdd vss vd2 pb v1 v1 vbg vbg gain_cells
+xstart vdd vss pb nb vbg byp good_hv release startup
+xgain vdd vss vd2 pb v1 v1 vbg vbg release gain_cells
 xfilt vdd vss vbg vfilt byp good_hv filter
 
 xbuf vdd vss vfilt vref vref ibuf fast_hv fast_hvb buffer

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] schematic.tcl]
 namespace import schematic::*
 
-schematic::begin gain_cells {vdd vss vd2 pb v1a v1 vbga vbg} "two square-root gain cells, G = 2 in each"
+schematic::begin gain_cells {vdd vss vd2 pb v1a v1 vbga vbg release} "two square-root gain cells, G = 2 in each"
 
 group "cell 1 tail and output pair"
 pmos MP1T1 s1 pb vdd vdd 4u 8u 1 "four units of pb at four times the area: 1% of tail error moves vbg by 15 mV"
@@ -22,8 +22,9 @@ nmos MN1S2 x1 nc vss vss 5u 50u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
 group "nc precharge"
-pmos MP1K nc_low pb vdd vdd 2u 5.7u 1 "0.7 of a unit: nc is pushed until it is within a third of Ib, also while Ib rises"
-nmos MN1K nc_low nc vss vss 1u 10u 1 "same w/l as MN1C"
+pmos MP1R nc_source release_low vdd vdd 1u 1u 1
+pmos MP1K nc_low pb nc_source vdd 2u 4.85u 1 "0.82 of a unit, so nc follows Ib just below its running level while Ib rises. At 0.85 the short sense held nc high at ff and -25 C, and at 0.8 the start-up at fast_hot and 3.0 V took 20.3 us"
+nmos MN1K nc_low nc vss vss 1u 10u 1 "same w/l as MN1C. A full 5u/50u copy pulled nc down 21 mV through its channel charge when released, and vref fell 3.8 %"
 pmos MP1H1 nc_feed pb vdd vdd 2u 4u 1 "1000 um2 on nc would lag the tails by 2 us after the loop takes over, and v1 would fall below vd2"
 pmos MP1H2 nc_feed pb vdd vdd 2u 4u 1
 pmos MP1H3 nc_feed pb vdd vdd 2u 4u 1
@@ -52,11 +53,16 @@ nmos MN2A da da vss vss 7u 28u 1 "w/l 0.25 lowers the mirror gm and keeps da bel
 nmos MN2B db db vss vss 7u 28u 1
 
 group "da precharge"
-pmos MP2K da_low pb vdd vdd 2u 5.7u 1 "0.7 of a unit, below M2A's share of the tail"
+pmos MP2R da_source release_low vdd vdd 1u 1u 1
+pmos MP2K da_low pb da_source vdd 2u 4.85u 1 "0.82 of a unit, below M2A's share of the tail"
 nmos MN2K da_low da vss vss 2u 8u 1 "same w/l as MN2A"
 pmos MP2H1 da_feed pb vdd vdd 2u 4u 1 "da charges on M2A's share alone only once v1 is above vd2"
 pmos MP2H2 da_feed pb vdd vdd 2u 4u 1
 nmos MN2H da_feed da_low da vss 1u 1u 1
+
+group "precharge release"
+pmos MPRL release_low release vdd vdd 1u 1u 1
+nmos MNRL release_low release vss vss 1u 1u 1
 
 group "cell 2 output pair"
 pmos MP2O1 s2o pb vdd vdd 2u 4u 1 "four pb units feed 4 Ib"

@@ -15,6 +15,7 @@ T {long first inverter limits the crowbar current on the slow ramp} 1400 680 0 0
 T {headroom replica: a pb unit widened by 33/32 into a follower on vbg, against one Ib from nb; MHK at 32 um2 keeps the gate load on nb small} 2200 -160 0 0 0.2 0.2 {}
 T {MHF at 1.6u/12u sits about 0.2 V above cell 2's output pair source, so head_ok rises once the unit carries 32/33 of its current} 2200 -130 0 0 0.2 0.2 {}
 T {head_low holds the delay at zero, and pulls good down when the headroom is lost} 1000 900 0 0 0.2 0.2 {}
+T {release: a weak pmos against a strong nmos trips near 0.7 V on the delay ramp, 5 us before byp falls} 2600 -160 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=pb}
@@ -22,6 +23,7 @@ C {devices/iopin.sym} -300 -40 0 0 {name=p4 lab=nb}
 C {devices/iopin.sym} -300 -20 0 0 {name=p5 lab=vbg}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=byp}
 C {devices/iopin.sym} -300 20 0 0 {name=p7 lab=good_hv}
+C {devices/iopin.sym} -300 40 0 0 {name=p8 lab=release}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MR1 l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -200,3 +202,13 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l119 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l120 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 0 0 0 {name=MRLP l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=lMRLPs sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=lMRLPg sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=lMRLPd sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=lMRLPb sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 200 0 0 {name=MRLN l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2620 170 0 1 {name=lMRLNd sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 2580 200 0 0 {name=lMRLNg sig_type=std_logic lab=delay}
+C {devices/lab_pin.sym} 2620 230 0 1 {name=lMRLNs sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 200 0 1 {name=lMRLNb sig_type=std_logic lab=vss}
