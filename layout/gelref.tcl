@@ -17,7 +17,8 @@ set blocks {
     c_dec         above 12 {vref vref vss vss}
 }
 
-# supplies first and wide, then the quiet nodes away from the switching lines
+# supplies first and wide, then the quiet nodes away from the switching lines. release runs
+# beside vref, which c_dec holds, because a track above vddd crossed the risers of byp
 set tracks {vss vdd vd1 vd2 pamp nb pb ibuf v1 vbg vfilt vref release byp good_hv good fast_hvb fast_hv fast vddd}
 set wide {vss vdd}
 set pitch 1.2
