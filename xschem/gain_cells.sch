@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 580 350 0 1 {name=l78 sig_type=std_logic lab=nc_low}
 C {devices/lab_pin.sym} 580 410 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 380 0 0 {name=l80 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 580 380 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {same w/l as MN1C. A full 5u/50u copy pulled nc down 21 mV through its channel charge when released, and vref fell 3.8 %} 540 425 0 0 0.15 0.15 {}
+T {same w/l as MN1C. A full 5u/50u copy, once released, pulled nc down 17 mV and vref 3.8 % low at fast_hot and 3.0 V} 540 425 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 380 0 0 {name=MP1H1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 350 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 410 0 1 {name=l83 sig_type=std_logic lab=nc_feed}
