@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] schematic.tcl]
 namespace import schematic::*
 
-schematic::begin gain_cells {vdd vss vd2 pb v1a v1 vbga vbg} "two square-root gain cells, G = 2 in each"
+schematic::begin gain_cells {vdd vss vd2 pb v1a v1 vbga vbg release} "two square-root gain cells, G = 2 in each"
 
 group "cell 1 tail and output pair"
 pmos MP1T1 s1 pb vdd vdd 4u 8u 1 "four units of pb at four times the area: 1% of tail error moves vbg by 15 mV"
@@ -22,8 +22,9 @@ nmos MN1S2 x1 nc vss vss 5u 50u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
 group "nc precharge"
-pmos MP1K nc_low pb vdd vdd 2u 5.7u 1 "0.7 of a unit: nc is pushed until it is within a third of Ib, also while Ib rises"
-nmos MN1K nc_low nc vss vss 1u 10u 1 "same w/l as MN1C"
+pmos MP1R nc_source release_low vdd vdd 1u 1u 1
+pmos MP1K nc_low pb nc_source vdd 2u 4.85u 1 "0.82 of a unit, so nc follows Ib just below its running level while Ib rises. At 0.85 the short sense held nc high at ff and -25 C, and at 0.8 the start-up at fast_hot and 3.0 V took 20.3 us"
+nmos MN1K nc_low nc vss vss 1u 10u 1 "same w/l as MN1C. A full 5u/50u copy, once released, pulled nc down 17 mV and vref 3.8 % low at fast_hot and 3.0 V"
 pmos MP1H1 nc_feed pb vdd vdd 2u 4u 1 "1000 um2 on nc would lag the tails by 2 us after the loop takes over, and v1 would fall below vd2"
 pmos MP1H2 nc_feed pb vdd vdd 2u 4u 1
 pmos MP1H3 nc_feed pb vdd vdd 2u 4u 1
@@ -39,7 +40,7 @@ pmos MP1X v1a x1 t1 t1 4u 4u 1 "x1 drives the inverting side"
 pmos MP1Y m1 y1 t1 t1 4u 4u 1
 nmos MN1O v1a m1 vss vss 4u 8u 1
 nmos MN1M m1 m1 vss vss 4u 8u 1
-mim C1 x1 v1a 30e-6 30e-6 "1.35 pF across the amplifier splits the poles. The halves at twice the length load v1 four times more, and the faster da of the smaller cell 2 mirror costs 4 degrees at 1 pF"
+mim C1 x1 v1a 40e-6 40e-6 "2.4 pF across the amplifier splits the poles and keeps the crossover below the loop's phase drop near 300 kHz, where v1 carries 1000 um2 of gate. 1.35 pF left 37 degrees at fast_hot"
 
 group "cell 2 input pair"
 pmos MP2I1 s2i pb vdd vdd 2u 4u 1
@@ -52,11 +53,16 @@ nmos MN2A da da vss vss 7u 28u 1 "w/l 0.25 lowers the mirror gm and keeps da bel
 nmos MN2B db db vss vss 7u 28u 1
 
 group "da precharge"
-pmos MP2K da_low pb vdd vdd 2u 5.7u 1 "0.7 of a unit, below M2A's share of the tail"
+pmos MP2R da_source release_low vdd vdd 1u 1u 1
+pmos MP2K da_low pb da_source vdd 2u 4.85u 1 "0.82 of a unit, below M2A's share of the tail"
 nmos MN2K da_low da vss vss 2u 8u 1 "same w/l as MN2A"
 pmos MP2H1 da_feed pb vdd vdd 2u 4u 1 "da charges on M2A's share alone only once v1 is above vd2"
 pmos MP2H2 da_feed pb vdd vdd 2u 4u 1
 nmos MN2H da_feed da_low da vss 1u 1u 1
+
+group "precharge release"
+pmos MPRL release_low release vdd vdd 1u 1u 1
+nmos MNRL release_low release vss vss 1u 1u 1
 
 group "cell 2 output pair"
 pmos MP2O1 s2o pb vdd vdd 2u 4u 1 "four pb units feed 4 Ib"
@@ -81,6 +87,6 @@ pmos MP2X vbga x2 t2 t2 4u 4u 1 "x2 drives the inverting side"
 pmos MP2Y m2 y2 t2 t2 4u 4u 1
 nmos MN2O vbga m2 vss vss 4u 8u 1
 nmos MN2M m2 m2 vss vss 4u 8u 1
-mim C2 x2 vbga 20e-6 20e-6 "600 fF, the filter on vbga adds its own zero"
+mim C2 x2 vbga 24e-6 24e-6 "864 fF, the filter on vbga adds its own zero. 600 fF left 55 degrees at fast_hot without the filter"
 
 schematic::end
