@@ -1,5 +1,8 @@
 * running state of the core's own nodes, for the loop-gain benches' operating point;
 * .op alone does not find it on the high-impedance nodes
+* KLU: with the default solver the buffer's four points at tt went through every gmin and
+* source step and failed, and with KLU they converge to the power-up's vbg
+.options klu
 .nodeset v(xcore.pb)={vdd-1.03} v(xcore.nb)=0.77
 .nodeset v(vbg)=1.02 v(vfilt)=1.02
 .nodeset v(xcore.xgain.nc)=0.77 v(xcore.xgain.x1)=0.77 v(xcore.xgain.x2)=0.77
@@ -9,3 +12,5 @@
 .nodeset v(xcore.xstart.stopped)=0 v(xcore.xstart.delay_b)=0
 .nodeset v(xcore.xstart.delay_buf)={vdd}
 .nodeset v(xcore.xstart.head_low)=0 v(xcore.xgain.da_low)=0 v(xcore.xgain.nc_low)=0 v(vunit)=0.6
+.nodeset v(xcore.release)=0 v(xcore.xgain.release_low)={vdd}
+.nodeset v(xcore.xgain.nc_source)={vdd} v(xcore.xgain.da_source)={vdd}

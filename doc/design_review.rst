@@ -334,3 +334,95 @@ Three changes to the plan were built in this round: the model's fit points check
      - None needed: the clock's edges fall at 36.005 us plus multiples of 20 ns, so the release lies 5 ns before an edge; the logic testbench releases reset mid-run as well.
      - mode bench, where ready rises exactly 100 cycles after each change of fast.
      - Met at every corner.
+
+Findings on the extracted assembly
+----------------------------------
+
+A review of the whole reference, with runs on the extracted assembly, found one locked row met only on a wrong measurement, a start-up that still missed at one crossing, a row whose measure read the wrong level, and a sign-off run with no room left for the work that follows. The results below are from single runs of signoff sim on commit 8c22842 and its successors, named in each case, unless they name the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 10 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 41
+     - pm_gain took cell 1's loop gain as -v(v1a)/v(v1) across one voltage source. v1a is the high-impedance output of a five-transistor amplifier and v1 carries about 1000 um2 of gate, so the probe read 60.8, 66.4 and 53.9 degrees where double injection read 44.0, 50.6 and 36.7 degrees at tt, slow_cold and fast_hot, and the locked row was met only on the wrong figure.
+     - Blocks pm_gain and cells_pm.
+     - Every loop-gain bench takes a voltage run and a current run at its break and combines them by Middlebrook's double injection. C1 went to 2.4 pF and C2 to 864 fF.
+     - tests/loop.test (double-known, post-loop-deck: a deck whose exact margin is 61.2 degrees, read within 0.3 degrees, where the probe alone reads 90.1); pm_gain and pm_bias benches at every corner, cells bench in core.toml.
+     - pm_gain 70.1, 74.0 and 62.6 degrees and pm_bias 61.4, 61.3 and 62.4 degrees at tt, slow_cold and fast_hot, met.
+   * - 42
+     - The loop-gain benches converged only with 5 GOhm from every node to ground and gmin = 1e-10, which put vbg 15 to 27 mV above its running value, so each margin was taken at the wrong bias.
+     - Risks every loop-gain row.
+     - No leaks and the default gmin, node sets of the running state shared by the loop-gain benches through one included file, and KLU. Each bench prints vbg_v.
+     - pm_gain, pm_bias and pm_buffer benches at every corner, figure vbg_v against the vbg of a transient power-up at the same corner.
+     - vbg 1.0129, 1.0147 and 1.0104 V at tt, slow_cold and fast_hot, within 0.1 mV of the power-up's.
+   * - 43
+     - At ff, 125 C and 3.0 V the on/off precharge of nc held it 209 mV high and then let it lag Ib by 76 mV. vbg fell to 0.69 V and overshot to 1.057 V, and vref left the 1% band again at +2.1% (startup_hot_low 20.41 us).
+     - Blocks startup_hot_low.
+     - nc and da follow Ib through followers set by sense legs of 0.82 of a unit, cut by a release signal from an earlier tap of the delay ramp (doc/notes.rst, Start-up overshoot at the hot low supply). Reviewed before it was built (cases 47 to 50).
+     - startup bench at every corner and at fast_hot with 3.0 V, rows startup, startup_hot_low, good_valid and good_valid_hot_low; the crossings in doc/crossings.rst.
+     - startup 13.92 us at tt and 14.70 us at fast_hot, startup_hot_low 16.84 us, met. With ss, 125 C and 3.0 V the crossing takes 20.68 us, open in signoff/pending.
+   * - 44
+     - The dip bench took the lowest level of good while vdd sat at 1.5 V, and its row dip_good_falls claims the highest.
+     - Hid a missed row.
+     - The bench takes the highest level from 50.1 to 60 us and refuses a record that ends early or a level that was not measured. The measure was first run on a deck with a known good: 1.2 V while good is still high at 50.5 us, and 0.4 V for a 0.4 V bump after good has fallen.
+     - dip bench at every corner, row dip_good_falls.
+     - 1.30 V at tt, missed: good stays high after vdd falls. Open in signoff/pending for the power-good.
+   * - 45
+     - The sign-off run took 1716 s on 8 cores and about 150 to 200 processor minutes, with no room for the trim work that follows.
+     - Blocks the CI time.
+     - A TMAX on every transient bench with breakpoints only where a kick settles, KLU on the transient benches of the assembly, the controller's clock from a digital source in the mode bench, the conversion stimulus shared by the main bench and the model's kicks, and the gain-mirror fault aimed at the main bench, which misses vref_typical with it.
+     - .ci/run on a clean clone; the README gives its wall and processor time.
+     - See the README.
+   * - 46
+     - After the change of case 43 the loop-gain benches' operating point failed at tt through every gmin and source step. Each released sense leg left the node between its switch and its unit floating between two PMOS devices that are off, at 2.7 V in a transient, and the node sets put it at 0 V.
+     - Blocks pm_gain, pm_bias and the buffer rows.
+     - The switch sits below the unit, so that node is held at vdd once released. The loop-gain benches use KLU and set those nodes to vdd.
+     - pm_gain, pm_bias and pm_buffer benches at every corner.
+     - All converge, with vbg within 0.1 mV of a transient power-up (case 42).
+
+Review of the start-up change
+-----------------------------
+
+The change of case 43 adds a port and a signal to the start-up and the gain cells, so a reader who had only the specification, the plan and a description of the change reviewed it before it was built. It reported four faults, each with a case worked from the plan's figures and the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 10 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 47
+     - A run detector whose threshold scaled with Ib, proposed with the change to end the injection sooner, never fires at slow_cold with -25 C and 3.6 V.
+     - Would block start-up.
+     - Dropped from the change; the run detector is unchanged.
+     - startup bench at every corner.
+     - startup met at every corner.
+   * - 48
+     - A release switch in series with the sense device locks the feed on, and an NMOS switch in the feed leg clips nc_low.
+     - Would leave a precharge on after start-up.
+     - A PMOS switch in each sense leg, between its pb unit and its sense device, driven by the complement of release.
+     - startup bench and noise bench at tt, where a precharge left on would move vbg and add noise.
+     - noise 316.2 uV at tt, met; vbg within 0.6 mV of the power-up's in the loop-gain benches.
+   * - 49
+     - A sense device that is not a copy of its diode lets the ratio of the sense current to the diode's move with the corner. The reader asked for a full copy of each diode (5/50 um for nc, 7/28 um for da), which holds a ratio of 0.85 within 0.6%.
+     - Would leave nc high or low at a corner.
+     - Each sense device keeps its diode's w/l at a smaller area (1/10 um for nc, 2/8 um for da). A full copy pulled nc 17 mV low once released at fast_hot and 3.0 V, with vref 3.8% low, and was not kept.
+     - startup bench at every corner and at the crossings.
+     - good_valid 0.19, 0.07 and 0.75% at tt, slow_cold and fast_hot.
+   * - 50
+     - A release that comes with the bypass's own release would add its charge to the bypass step.
+     - Risks good_valid.
+     - release falls well before the bypass opens, from an inverter with a strong pull-down on the delay ramp.
+     - A single startup run at tt and at fast_hot with 3.0 V that saved release and byp.
+     - release falls 4.5 us (tt) and 6.1 us (fast_hot, 3.0 V) before byp.

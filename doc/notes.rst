@@ -251,3 +251,22 @@ Loop-gain operating point
 -------------------------
 
 The loop-gain benches converged only with 5 GOhm from every node to ground and gmin = 1e-10, which put vbg 22.6 mV above its running value at tt and Ib 8.7% high. Without either, and with the start-up's nodes set to their running levels, every loop-gain bench converges at the three corners to the vbg and Ib of a transient power-up within 0.1 mV (1.0129, 1.0147 and 1.0104 V), and prints vbg_v. The cells bench biased the cells with an ideal 1 uA on pb and 0.6 V on vd2, 13 to 92 mV away from the running vbg. It now takes pb and vd2 from the drawn PTAT loop and diode array. At fast_hot pm_buffer's operating points need ngspice's gmin stepping, which makes that bench take about 4 minutes.
+
+Start-up overshoot at the hot low supply
+----------------------------------------
+
+At ff, 125 C and 3.0 V the start-up of the extracted assembly took 20.4 us. Waveforms of about 45 inner nodes showed the sequence. The injection held a pb unit at 0.12 to 0.39 uA while vdd ramped, and the loop's own leg took over only once vdd reached 3.0 V. The on/off precharge of nc first held it 209 mV high and then let it lag the tripling Ib by up to 76 mV, so v1 - vd2 swung from +347 to -36 mV, vbg fell to 0.69 V at 12.9 us and then overshot to 1.057 V. vref entered the 1% band at 16.6 us but peaked at +2.1% afterwards, and that overshoot missed the row.
+
+nc and da are now fed from pb units through an NMOS follower whose gate (nc_low, da_low) is set by a sense leg: 0.82 of a pb unit into a device of the diode's w/l. Each node then follows Ib just below its running level while Ib rises, and the feed fades out by itself near the running point. A PMOS switch on the complement of release cuts each sense leg. release comes from an inverter with a strong pull-down on the start-up's delay ramp, so it falls 4.5 us (tt) and 6.1 us (fast_hot at 3.0 V) before the bypass opens, and it has a port and a track of its own beside vref. A sense at 0.85 of a unit held nc high at ff and -25 C, one at 0.8 took 20.3 us at fast_hot and 3.0 V, and a full 5/50 um copy of nc's diode pulled nc 17 mV low once released, with vref 3.8% low at fast_hot and 3.0 V. Single runs of the startup bench on commit 8c22842 gave 16.99, 16.08 and 14.87 us at tt, slow_cold and fast_hot, 17.17 us at fast_hot and 3.0 V (good_valid 0.58%), and 15.12 us with ff at -25 C and 3.6 V.
+
+Start-up with slow devices at the hot low supply
+------------------------------------------------
+
+With ss, 125 C, 3.0 V and worst-case passives the start-up still takes 20.9 us (commit 8c22842, crossings configuration). Inner nodes of that run showed the cause. Before the PTAT loop takes over near 12.5 us, the nc feed holds cell 1's sinks strong against its tails and v1 sits 150 mV above its running value. At the take-over Ib rises twofold in about 1 us, nc lags the tails and v1 swings 118 mV low, which cell 1's loop with 2.4 pF brings back only by 16 us. Cell 2 passes the swing on, because da falls with v1, so vbg dips 208 mV. Ib then settles with a time constant of about 1.4 us and leaves vbg 13 mV high at 21 us, and the bypassed filter adds a further 1.4 us at this corner.
+
+Three attempts were made within the earlier start-up. Senses at 0.85 of a unit with switches on byp gave 19.1 us here but 20.1 us with ff at -25 C and 3.6 V. Diode copies switched at their drains left a 3.4% overshoot, and a diode-shaped sense cut at the release took 24.4 us at fast_hot. On the present circuit a 4/1 um feed device on nc and da changed nothing at this crossing (20.93 us), and C1 at 1.94 pF saved 0.5 us at a cost in cell 1's margin. With the nc feed off in a scratch netlist v1 fell 340 mV and the start-up took 24.8 us, so the feeds help and the swing on either side of them is what remains. A wider bypass would pass vbg's overshoot on to vref. The fix has to shrink the cells' swing across the take-over or shorten the PTAT loop's settling after it, which sizes alone do not reach. The crossing stays open in signoff/pending.
+
+Loop-gain benches and the precharge sources
+-------------------------------------------
+
+Once the precharges followed Ib, the loop-gain benches' .op failed at tt through every gmin and source step, while the transient benches ran. Each sense leg had its switch above its 0.82 unit, so once released the node between them floated between two PMOS devices that are off: 2.7 V in a transient at tt, where the node sets had put 0 V. gmin = 1e-11 with 1 TOhm from every node to ground converged at one corner and failed at another. The switch now sits below the unit, so that node is held at vdd once released, and the loop-gain benches use KLU, with which the buffer's four operating points at tt converge where the default solver failed. Every loop-gain bench then converges at the three corners to the vbg and Ib of a transient power-up within 0.1 mV (1.0129, 1.0147 and 1.0104 V). The unit's source now sits at vdd rather than one switch drop below it, and single runs of the startup bench gave 13.92 us at tt (16.99 before), 14.70 us at fast_hot, 16.84 us at fast_hot and 3.0 V and 20.68 us with ss at 125 C and 3.0 V, with good_valid 0.47, 0.36, 0.30 and 0.18%.

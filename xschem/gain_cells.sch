@@ -99,17 +99,18 @@ C {devices/lab_pin.sym} 3900 140 0 0 {name=l68 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 3940 140 0 1 {name=l69 sig_type=std_logic lab=vss}
 T {w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C} 3900 185 0 0 0.15 0.15 {}
 T {nc precharge} 0 290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP1R l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP1K l=4.85u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l71 sig_type=std_logic lab=nc_source}
-C {devices/lab_pin.sym} -20 380 0 0 {name=l72 sig_type=std_logic lab=release_low}
+C {devices/lab_pin.sym} -20 380 0 0 {name=l72 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l73 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 380 0 0 {name=MP1K l=4.85u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.82 of a unit, so nc follows Ib just below its running level while Ib rises. At 0.85 the short sense held nc high at ff and -25 C, and at 0.8 the start-up at fast_hot and 3.0 V took 20.3 us} -20 425 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 380 0 0 {name=MP1R l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 350 0 1 {name=l74 sig_type=std_logic lab=nc_source}
 C {devices/lab_pin.sym} 300 410 0 1 {name=l75 sig_type=std_logic lab=nc_low}
-C {devices/lab_pin.sym} 260 380 0 0 {name=l76 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 260 380 0 0 {name=l76 sig_type=std_logic lab=release_low}
 C {devices/lab_pin.sym} 300 380 0 1 {name=l77 sig_type=std_logic lab=vdd}
-T {0.82 of a unit, so nc follows Ib just below its running level while Ib rises. At 0.85 the short sense held nc high at ff and -25 C, and at 0.8 the start-up at fast_hot and 3.0 V took 20.3 us} 260 425 0 0 0.15 0.15 {}
+T {below the source so that the node between them sits at vdd once released; above it, that node floated} 260 425 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 380 0 0 {name=MN1K l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 350 0 1 {name=l78 sig_type=std_logic lab=nc_low}
 C {devices/lab_pin.sym} 580 410 0 1 {name=l79 sig_type=std_logic lab=vss}
@@ -234,17 +235,17 @@ C {devices/lab_pin.sym} 1980 890 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1940 860 0 0 {name=l166 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1980 860 0 1 {name=l167 sig_type=std_logic lab=vss}
 T {da precharge} 0 1010 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MP2R l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MP2K l=4.85u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l168 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l169 sig_type=std_logic lab=da_source}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l170 sig_type=std_logic lab=release_low}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l170 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l171 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 280 1100 0 0 {name=MP2K l=4.85u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.82 of a unit, below M2A's share of the tail} -20 1145 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 1100 0 0 {name=MP2R l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l172 sig_type=std_logic lab=da_source}
 C {devices/lab_pin.sym} 300 1130 0 1 {name=l173 sig_type=std_logic lab=da_low}
-C {devices/lab_pin.sym} 260 1100 0 0 {name=l174 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 260 1100 0 0 {name=l174 sig_type=std_logic lab=release_low}
 C {devices/lab_pin.sym} 300 1100 0 1 {name=l175 sig_type=std_logic lab=vdd}
-T {0.82 of a unit, below M2A's share of the tail} 260 1145 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 1100 0 0 {name=MN2K l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 1070 0 1 {name=l176 sig_type=std_logic lab=da_low}
 C {devices/lab_pin.sym} 580 1130 0 1 {name=l177 sig_type=std_logic lab=vss}

@@ -22,8 +22,8 @@ nmos MN1S2 x1 nc vss vss 5u 50u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
 group "nc precharge"
-pmos MP1R nc_source release_low vdd vdd 1u 1u 1
-pmos MP1K nc_low pb nc_source vdd 2u 4.85u 1 "0.82 of a unit, so nc follows Ib just below its running level while Ib rises. At 0.85 the short sense held nc high at ff and -25 C, and at 0.8 the start-up at fast_hot and 3.0 V took 20.3 us"
+pmos MP1K nc_source pb vdd vdd 2u 4.85u 1 "0.82 of a unit, so nc follows Ib just below its running level while Ib rises. At 0.85 the short sense held nc high at ff and -25 C, and at 0.8 the start-up at fast_hot and 3.0 V took 20.3 us"
+pmos MP1R nc_low release_low nc_source vdd 1u 1u 1 "below the source so that the node between them sits at vdd once released; above it, that node floated"
 nmos MN1K nc_low nc vss vss 1u 10u 1 "same w/l as MN1C. A full 5u/50u copy, once released, pulled nc down 17 mV and vref 3.8 % low at fast_hot and 3.0 V"
 pmos MP1H1 nc_feed pb vdd vdd 2u 4u 1 "1000 um2 on nc would lag the tails by 2 us after the loop takes over, and v1 would fall below vd2"
 pmos MP1H2 nc_feed pb vdd vdd 2u 4u 1
@@ -53,8 +53,8 @@ nmos MN2A da da vss vss 7u 28u 1 "w/l 0.25 lowers the mirror gm and keeps da bel
 nmos MN2B db db vss vss 7u 28u 1
 
 group "da precharge"
-pmos MP2R da_source release_low vdd vdd 1u 1u 1
-pmos MP2K da_low pb da_source vdd 2u 4.85u 1 "0.82 of a unit, below M2A's share of the tail"
+pmos MP2K da_source pb vdd vdd 2u 4.85u 1 "0.82 of a unit, below M2A's share of the tail"
+pmos MP2R da_low release_low da_source vdd 1u 1u 1
 nmos MN2K da_low da vss vss 2u 8u 1 "same w/l as MN2A"
 pmos MP2H1 da_feed pb vdd vdd 2u 4u 1 "da charges on M2A's share alone only once v1 is above vd2"
 pmos MP2H2 da_feed pb vdd vdd 2u 4u 1
