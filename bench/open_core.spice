@@ -14,8 +14,8 @@ iinject_bias 0 ag dc 0 ac 0
 iinject_cell1 0 v1 dc 0 ac 0
 iinject_cell2 0 vbg dc 0 ac 0
 
-* 5 GOhm from every node to ground with gmin = 1e-10 put vbg 23 mV above its running value
-* at tt; the node sets' file holds the smaller leak that these benches use
+* no leaks and the default gmin: 5 GOhm from every node to ground with gmin = 1e-10 put vbg
+* 23 mV above its running value at tt
 .include $ROOT/bench/core_nodesets.spice
 .nodeset v(ao)=1.27 v(ag)=1.27 v(v1a)=0.75 v(v1)=0.75 v(vbga)=1.02 v(vref)=1.02
 
