@@ -4,6 +4,9 @@ pm_bias: ptat loop gain by double injection, broken between its amplifier output
 
 .control
 set num_threads=1
+* where Newton, gmin and source stepping all fail, the operating point is taken from a 60 us
+* power-up with a 10 us supply ramp, as in the transient benches
+optran 1 1 1 10n 60u 10u
 save v(ao) v(ag) v(vbg) v(ib_probe) i(vprobe_bias)
 op
 let ib_ua = v(ib_probe)

@@ -62,6 +62,9 @@ foreach mode 1 0
     alterparam mode=$mode
     alterparam side=$side
     reset
+    * where Newton, gmin and source stepping all fail, the operating point is taken from a
+    * 60 us power-up with a 10 us supply ramp, as in the transient benches
+    optran 1 1 1 10n 60u 10u
     op
     let currents[index] = v(ib_probe)
     let levels[index] = v(vbg)

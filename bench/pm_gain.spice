@@ -4,6 +4,9 @@ pm_gain: loop gains of the two gain cells by double injection, each broken at it
 
 .control
 set num_threads=1
+* where Newton, gmin and source stepping all fail, the operating point is taken from a 60 us
+* power-up with a 10 us supply ramp, as in the transient benches
+optran 1 1 1 10n 60u 10u
 save v(v1a) v(v1) v(vbga) v(vbg) v(ib_probe) i(vprobe_cell1) i(vprobe_cell2)
 op
 let ib_ua = v(ib_probe)

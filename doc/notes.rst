@@ -270,3 +270,8 @@ Loop-gain benches and the precharge sources
 -------------------------------------------
 
 Once the precharges followed Ib, the loop-gain benches' .op failed at tt through every gmin and source step, while the transient benches ran. Each sense leg had its switch above its 0.82 unit, so once released the node between them floated between two PMOS devices that are off: 2.7 V in a transient at tt, where the node sets had put 0 V. gmin = 1e-11 with 1 TOhm from every node to ground converged at one corner and failed at another. The switch now sits below the unit, so that node is held at vdd once released, and the loop-gain benches use KLU, with which the buffer's four operating points at tt converge where the default solver failed. Every loop-gain bench then converges at the three corners to the vbg and Ib of a transient power-up within 0.1 mV (1.0129, 1.0147 and 1.0104 V). The unit's source now sits at vdd rather than one switch drop below it, and single runs of the startup bench gave 13.92 us at tt (16.99 before), 14.70 us at fast_hot, 16.84 us at fast_hot and 3.0 V and 20.68 us with ss at 125 C and 3.0 V, with good_valid 0.47, 0.36, 0.30 and 0.18%.
+
+Filter pole at the crossings
+----------------------------
+
+The filter's resistor is a 0.5/25 um HV NMOS in triode with its gate on vdd, so its conductance follows the mobility, the threshold and vdd - vbg together. Over the crossings the pole runs from 27.5 kHz (ss, 125 C, 3.0 V, worst-case passives) to 108 kHz (ff, -25 C, 3.6 V, best-case passives), a ratio of 3.9, while the drawn core's own row allows 40 to 110 kHz, a ratio of 2.75. Any size scales both ends alike. In scratch copies of the extracted filter run at those two crossings, 0.75/25 um gave 41.2 and 166 kHz, 0.5/17 um gave 40.6 and 160 kHz, and 0.6/25 um gave 32.8 and 131 kHz. So no size of this device meets both ends, and a gate bias that tracks the device (a replica that holds its overdrive) would change the plan. The sign-off corners give 45 to 59 kHz. The crossing stays open in signoff/pending, and its effect on the start-up is measured directly by the startup bench at that crossing.
