@@ -1,8 +1,9 @@
 * running state of the core's own nodes, for the loop-gain benches' operating point;
 * .op alone does not find it on the high-impedance nodes
-* KLU: with the default solver the buffer's four points at tt went through every gmin and
-* source step and failed, and with KLU they converge to the power-up's vbg
-.options klu
+* KLU and a gmin step of 3 in place of 10: with the default solver the buffer's four points
+* at tt went through every gmin and source step and failed, and with KLU alone the PTAT loop's
+* point at slow_cold did; with both every point converges to the power-up's vbg
+.options klu gminfactor=3
 .nodeset v(xcore.pb)={vdd-1.03} v(xcore.nb)=0.77
 .nodeset v(vbg)=1.02 v(vfilt)=1.02
 .nodeset v(xcore.xgain.nc)=0.77 v(xcore.xgain.x1)=0.77 v(xcore.xgain.x2)=0.77

@@ -4,11 +4,25 @@ pm_bias: ptat loop gain by double injection, broken between its amplifier output
 
 .control
 set num_threads=1
-* where Newton, gmin and source stepping all fail, the operating point is taken from a 60 us
-* power-up with a 10 us supply ramp, as in the transient benches
-optran 1 1 1 10n 60u 10u
-save v(ao) v(ag) v(vbg) v(ib_probe) i(vprobe_bias)
+save v(ao) v(ag) v(vbg) v(ib_probe) i(vprobe_bias) v(xcore.vd1) v(xcore.vd2)
 op
+* ngspice's last resort, a short transient, can leave a point that is not the running one
+* (at slow_cold Ib read 285 uA, because the lone probe unit had not charged, and pm_bias
+* 74 deg); the run stops unless Ib and the cells' gain are those of the running state
+let cell_gain = (v(vbg) - v(xcore.vd2)) / (v(xcore.vd2) - v(xcore.vd1))
+echo "op_cell_gain = $&cell_gain"
+if v(ib_probe) > 3
+  echo "pm_bias: the operating point is not the running state (Ib above 3 uA)"
+  quit 1
+end
+if cell_gain < 6.5
+  echo "pm_bias: the operating point is not the running state (cell gain $&cell_gain)"
+  quit 1
+end
+if cell_gain > 8.7
+  echo "pm_bias: the operating point is not the running state (cell gain $&cell_gain)"
+  quit 1
+end
 let ib_ua = v(ib_probe)
 let vbg_v = v(vbg)
 echo "ib_ua = $&ib_ua"

@@ -49,7 +49,7 @@ bib ib_probe 0 v=exp((v(xcore.vd2)-v(vunit))/(8.617333e-5*(temper+273.15)))
 
 .control
 set num_threads=1
-save v(vout) v(vinn) v(vbg) v(ib_probe) i(vprobe)
+save v(vout) v(vinn) v(vbg) v(ib_probe) i(vprobe) v(xcore.vd1) v(xcore.vd2)
 let currents = vector(4)
 let levels = vector(4)
 let index = 0
@@ -62,10 +62,23 @@ foreach mode 1 0
     alterparam mode=$mode
     alterparam side=$side
     reset
-    * where Newton, gmin and source stepping all fail, the operating point is taken from a
-    * 60 us power-up with a 10 us supply ramp, as in the transient benches
-    optran 1 1 1 10n 60u 10u
     op
+    * ngspice's last resort, a short transient, can leave a point that is not the running one
+    * (at slow_cold Ib read 285 uA, because the lone probe unit had not charged, and pm_bias
+    * 74 deg); the run stops unless Ib and the cells' gain are those of the running state
+    let cell_gain = (v(vbg) - v(xcore.vd2)) / (v(xcore.vd2) - v(xcore.vd1))
+    if v(ib_probe) > 3
+      echo "pm_buffer: the operating point is not the running state (Ib above 3 uA)"
+      quit 1
+    end
+    if cell_gain < 6.5
+      echo "pm_buffer: the operating point is not the running state (cell gain $&cell_gain)"
+      quit 1
+    end
+    if cell_gain > 8.7
+      echo "pm_buffer: the operating point is not the running state (cell gain $&cell_gain)"
+      quit 1
+    end
     let currents[index] = v(ib_probe)
     let levels[index] = v(vbg)
     alter vprobe acmag=1

@@ -365,9 +365,9 @@ A review of the whole reference, with runs on the extracted assembly, found one 
    * - 43
      - At ff, 125 C and 3.0 V the on/off precharge of nc held it 209 mV high and then let it lag Ib by 76 mV. vbg fell to 0.69 V and overshot to 1.057 V, and vref left the 1% band again at +2.1% (startup_hot_low 20.41 us).
      - Blocks startup_hot_low.
-     - nc and da follow Ib through followers set by sense legs of 0.82 of a unit, cut by a release signal from an earlier tap of the delay ramp (doc/notes.rst, Start-up overshoot at the hot low supply). Reviewed before it was built (cases 47 to 50).
+     - nc and da follow Ib through followers set by sense legs of 0.78 and 0.82 of a unit, cut by a release signal from an earlier tap of the delay ramp (doc/notes.rst, Start-up overshoot at the hot low supply). Reviewed before it was built (cases 47 to 50).
      - startup bench at every corner and at fast_hot with 3.0 V, rows startup, startup_hot_low, good_valid and good_valid_hot_low; the crossings in doc/crossings.rst.
-     - startup 13.92 us at tt and 14.70 us at fast_hot, startup_hot_low 16.84 us, met. With ss, 125 C and 3.0 V the crossing takes 20.68 us, open in signoff/pending.
+     - startup 15.59, 16.22 and 15.15 us at tt, slow_cold and fast_hot, startup_hot_low 17.47 us, met. With ss, 125 C and 3.0 V the crossing takes 21.02 us, open in signoff/pending.
    * - 44
      - The dip bench took the lowest level of good while vdd sat at 1.5 V, and its row dip_good_falls claims the highest.
      - Hid a missed row.
@@ -383,9 +383,9 @@ A review of the whole reference, with runs on the extracted assembly, found one 
    * - 46
      - After the change of case 43 the loop-gain benches' operating point failed at tt through every gmin and source step. Each released sense leg left the node between its switch and its unit floating between two PMOS devices that are off, at 2.7 V in a transient, and the node sets put it at 0 V.
      - Blocks pm_gain, pm_bias and the buffer rows.
-     - The switch sits below the unit, so that node is held at vdd once released. The loop-gain benches use KLU and set those nodes to vdd.
-     - pm_gain, pm_bias and pm_buffer benches at every corner.
-     - All converge, with vbg within 0.1 mV of a transient power-up (case 42).
+     - The switch sits below the unit, so that node is held at vdd once released, and nc's unit is 0.78 of a unit to keep the start-up at ff and -25 C. The loop-gain benches use KLU with a gmin step of 3, set those nodes to vdd, and stop unless Ib and the cells' gain are those of the running state.
+     - pm_gain, pm_bias and pm_buffer benches at every corner. The check of the running state was run on a point that ngspice's transient fallback left at slow_cold (Ib read 285 uA) and stopped the run.
+     - All converge without a fallback, with vbg within 0.1 mV of a transient power-up (case 42).
 
 Review of the start-up change
 -----------------------------
@@ -419,10 +419,10 @@ The change of case 43 adds a port and a signal to the start-up and the gain cell
      - Would leave nc high or low at a corner.
      - Each sense device keeps its diode's w/l at a smaller area (1/10 um for nc, 2/8 um for da). A full copy pulled nc 17 mV low once released at fast_hot and 3.0 V, with vref 3.8% low, and was not kept.
      - startup bench at every corner and at the crossings.
-     - good_valid 0.19, 0.07 and 0.75% at tt, slow_cold and fast_hot.
+     - good_valid 0.46, 0.34 and 0.35% at tt, slow_cold and fast_hot, and at most 0.88% at the crossings.
    * - 50
      - A release that comes with the bypass's own release would add its charge to the bypass step.
      - Risks good_valid.
      - release falls well before the bypass opens, from an inverter with a strong pull-down on the delay ramp.
-     - A single startup run at tt and at fast_hot with 3.0 V that saved release and byp.
+     - A single startup run on commit 8c22842 at tt and at fast_hot with 3.0 V that saved release and byp.
      - release falls 4.5 us (tt) and 6.1 us (fast_hot, 3.0 V) before byp.

@@ -269,7 +269,9 @@ Three attempts were made within the earlier start-up. Senses at 0.85 of a unit w
 Loop-gain benches and the precharge sources
 -------------------------------------------
 
-Once the precharges followed Ib, the loop-gain benches' .op failed at tt through every gmin and source step, while the transient benches ran. Each sense leg had its switch above its 0.82 unit, so once released the node between them floated between two PMOS devices that are off: 2.7 V in a transient at tt, where the node sets had put 0 V. gmin = 1e-11 with 1 TOhm from every node to ground converged at one corner and failed at another. The switch now sits below the unit, so that node is held at vdd once released, and the loop-gain benches use KLU, with which the buffer's four operating points at tt converge where the default solver failed. Every loop-gain bench then converges at the three corners to the vbg and Ib of a transient power-up within 0.1 mV (1.0129, 1.0147 and 1.0104 V). The unit's source now sits at vdd rather than one switch drop below it, and single runs of the startup bench gave 13.92 us at tt (16.99 before), 14.70 us at fast_hot, 16.84 us at fast_hot and 3.0 V and 20.68 us with ss at 125 C and 3.0 V, with good_valid 0.47, 0.36, 0.30 and 0.18%.
+Once the precharges followed Ib, the loop-gain benches' .op failed at tt through every gmin and source step, while the transient benches ran. Each sense leg had its switch above its pb unit, so once released the node between them floated between two PMOS devices that are off: 2.7 V in a transient at tt, where the node sets had put 0 V. gmin = 1e-11 with 1 TOhm from every node to ground converged at one corner and failed at another, and with that node set to its transient level ngspice's last resort, a short transient, landed at tt on a point with no loop gain, which the post script refused. The switch now sits below the unit, so that node is held at vdd once released. The loop-gain benches use KLU, with which the buffer's four operating points at tt converge where the default solver failed, and a gmin step of 3 in place of 10, without which the PTAT loop's point at slow_cold still failed after the next change of size. A 60 us power-up as the last way to an operating point was tried and dropped: at slow_cold it left the lone probe unit uncharged (Ib read 285 uA) and pm_bias at 74 degrees. Each loop-gain bench now stops unless Ib is below 3 uA and the cells' gain is within 6.5 to 8.7, and that check stopped the run of the 60 us power-up at slow_cold. Every loop-gain bench converges at the three corners to the vbg and Ib of a transient power-up within 0.1 mV (1.0129, 1.0147 and 1.0104 V).
+
+With its source on vdd rather than one switch drop below it, each unit carried more of its 0.82 of a unit. The start-up at tt went from 16.99 to 13.92 us, but at ff, -25 C and 3.6 V vref overshot to 1.24 V, sagged 1.4% after the release, and good rose while vref was still 1.4% low. nc's unit now has 5.1 um of length (0.78 of a unit). Longer units slowed the start-up at fast_hot and 3.0 V steeply (19.7 us at 5.3 um, 20.8 us with both units at 5.5 um), and a longer unit on da alone left the sag at ff and -25 C. Single runs of the startup bench on the kept sizes gave 15.59, 16.22 and 15.15 us at tt, slow_cold and fast_hot, 17.47 us at fast_hot and 3.0 V, and at the crossings 15.26 us with ff at -25 C and 3.6 V (good_valid 0.88%), 15.52 and 15.67 us with the passives at their corners, and 21.02 us with ss at 125 C and 3.0 V.
 
 Filter pole at the crossings
 ----------------------------

@@ -99,12 +99,12 @@ C {devices/lab_pin.sym} 3900 140 0 0 {name=l68 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 3940 140 0 1 {name=l69 sig_type=std_logic lab=vss}
 T {w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C} 3900 185 0 0 0.15 0.15 {}
 T {nc precharge} 0 290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP1K l=4.85u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 380 0 0 {name=MP1K l=5.1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l71 sig_type=std_logic lab=nc_source}
 C {devices/lab_pin.sym} -20 380 0 0 {name=l72 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l73 sig_type=std_logic lab=vdd}
-T {0.82 of a unit, so nc follows Ib just below its running level while Ib rises. At 0.85 the short sense held nc high at ff and -25 C, and at 0.8 the start-up at fast_hot and 3.0 V took 20.3 us} -20 425 0 0 0.15 0.15 {}
+T {0.78 of a unit, so nc follows Ib just below its running level while Ib rises. At 4.85u vref sagged 1.4 % after the release at ff, -25 C and 3.6 V, and at 5.3u the start-up at fast_hot and 3.0 V took 19.7 us} -20 425 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 380 0 0 {name=MP1R l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 350 0 1 {name=l74 sig_type=std_logic lab=nc_source}
 C {devices/lab_pin.sym} 300 410 0 1 {name=l75 sig_type=std_logic lab=nc_low}

@@ -22,7 +22,7 @@ nmos MN1S2 x1 nc vss vss 5u 50u 1
 nmos MN1D y1 y1 vss vss 20u 20u 1 "w/l 1 holds y1 near 0.77 V, so M1A stays saturated at 125 C"
 
 group "nc precharge"
-pmos MP1K nc_source pb vdd vdd 2u 4.85u 1 "0.82 of a unit, so nc follows Ib just below its running level while Ib rises. At 0.85 the short sense held nc high at ff and -25 C, and at 0.8 the start-up at fast_hot and 3.0 V took 20.3 us"
+pmos MP1K nc_source pb vdd vdd 2u 5.1u 1 "0.78 of a unit, so nc follows Ib just below its running level while Ib rises. At 4.85u vref sagged 1.4 % after the release at ff, -25 C and 3.6 V, and at 5.3u the start-up at fast_hot and 3.0 V took 19.7 us"
 pmos MP1R nc_low release_low nc_source vdd 1u 1u 1 "below the source so that the node between them sits at vdd once released; above it, that node floated"
 nmos MN1K nc_low nc vss vss 1u 10u 1 "same w/l as MN1C. A full 5u/50u copy, once released, pulled nc down 17 mV and vref 3.8 % low at fast_hot and 3.0 V"
 pmos MP1H1 nc_feed pb vdd vdd 2u 4u 1 "1000 um2 on nc would lag the tails by 2 us after the loop takes over, and v1 would fall below vd2"
