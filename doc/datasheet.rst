@@ -95,7 +95,7 @@ The corners are tt (3.3 V, 27 C), slow_cold (ss with worst-case passives and HBT
 Electrical characteristics
 --------------------------
 
-Figures come from the sign-off run of .ci/run on a clean clone of commit d5b5df4 (2026-12-25). Min and max are taken over the three corners, typical is tt, and every figure is from the extracted assembly (capacitance only), except the phase margins, which are taken on the extracted leaves at the loops' break points, and the model's agreement, which compares the model with the extracted assembly. The sigma is taken at tt only.
+Figures come from the sign-off run of .ci/run on a clean clone of commit ad494ed (2026-12-26). Min and max are taken over the three corners, typical is tt, and every figure is from the extracted assembly (capacitance only), except the phase margins, which are taken by double injection on the extracted leaves at the loops' break points, and the model's agreement, which compares the model with the extracted assembly. The sigma is taken at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -115,116 +115,116 @@ Figures come from the sign-off run of .ci/run on a clean clone of commit d5b5df4
    * - Temperature coefficient
      - box method, -25 to 125 C
      - 23.4
-     - 37.6
-     - 62.6
+     - 37.8
+     - 63.3
      - ppm/C
    * - Sigma of vref
      - mismatch, 40 samples, tt, untrimmed
      -
-     - 17.3
+     - 12.7
      -
      - mV
    * - Line regulation
      - vdd 3.0 to 3.6 V
      -
-     - 3.78
-     - 4.07
+     - 3.93
+     - 4.40
      - mV
    * - Output noise
      - 10 Hz to 10 MHz, fast mode, tt
      -
-     - 342
+     - 316
      -
      - uV rms
    * - PSRR
      - 1 MHz, fast mode
-     - 27.5
-     - 28.2
-     - 29.4
+     - 27.9
+     - 28.6
+     - 30.0
      - dB
    * - Settling to 0.5 mV, fast mode
      - 1 pF kick, 1 ns edges
-     - 40.2
-     - 50.9
-     - 65.0
+     - 40.5
+     - 51.1
+     - 65.2
      - ns
    * - Settling to 0.5 mV, low-power mode
      - 1 pF kick, 1 ns edges
-     - 471
-     - 559
-     - 686
+     - 470
+     - 558
+     - 685
      - ns
    * - Error 100 ns after each of ten kicks
      - fast mode, kicks every 125 ns
      -
-     - 0.031
-     - 0.031
+     - 0.035
+     - 0.035
      - mV
    * - Supply current, fast mode
      - tt, idle
      -
-     - 342
+     - 340
      -
      - uA
    * - Supply current, low-power mode
      - tt, idle
      -
-     - 58.3
+     - 56.9
      -
      - uA
    * - Start-up to 1%
      - 10 us supply ramp
-     - 18.2
-     - 18.2
-     - 18.7
+     - 15.2
+     - 15.6
+     - 16.2
      - us
    * - Start-up to 1%
      - 10 us ramp to 3.0 V, fast_hot
      -
      -
-     - 20.4
+     - 17.5
      - us
    * - vref within 0.5 mV after good rises
      - 10 us supply ramp
-     - 1.3
-     - 6.1
-     - 7.4
+     - 0.25
+     - 5.4
+     - 6.0
      - us
    * - Return to 0.5 mV after a change of fast
      - either direction
-     - 408
-     - 408
-     - 971
+     - 407
+     - 412
+     - 989
      - ns
    * - Buffer phase margin
      - 10 and 11 pF, both modes
-     - 75.4
-     - 77.3
-     - 85.4
+     - 75.0
+     - 76.9
+     - 85.1
      - deg
    * - PTAT loop phase margin
      -
-     - 61.2
      - 61.3
-     - 62.0
+     - 61.4
+     - 62.4
      - deg
    * - Gain-cell phase margin
      - smaller of two loops
-     - 53.9
-     - 60.8
-     - 66.4
+     - 62.6
+     - 70.1
+     - 74.0
      - deg
    * - Model against transistors
      - largest difference, -25 to 125 C
      -
-     - 0.55
-     - 0.68
+     - 0.54
+     - 0.60
      - mV
 
 Operation
 ---------
 
-After vdd passes about 2.8 V the start-up injects current into the PTAT loop until its own copy of Ib shows that the loop runs, and bypasses half of the filter resistance so that vfilt follows vbg. About 10 us later, once a replica of cell 2's tightest headroom carries 97% of its current, the bypass opens and good rises. good falls as soon as that headroom or the loop current is lost, for example when vdd dips.
+After vdd passes about 2.8 V the start-up injects current into the PTAT loop until its own copy of Ib shows that the loop runs, and bypasses half of the filter resistance so that vfilt follows vbg. While Ib rises, cell 1's sink gate and cell 2's input mirror are fed from pb units so that they follow it, and those feeds are cut 4 to 6 us before the bypass opens. About 10 us later, once a replica of cell 2's tightest headroom carries 97% of its current, the bypass opens and good rises. good falls as soon as that headroom or the loop current is lost, for example when vdd dips.
 
 In fast mode the buffer's folded legs carry about 300 uA and settle a kick within 100 ns. In low-power mode only the core and the buffer's base legs run. A change of fast steers the fast legs' currents at their drains, so the bias lines stay up, and vref returns within 0.5 mV in about 0.4 us. mode_control holds ready low for SWITCH_CYCLES (100 cycles, 2 us at 50 MHz) after each change of fast, which covers that return at every corner.
 
@@ -268,14 +268,14 @@ model/gelref_model.sv is a real-number model with the ports vdd, temp, fast and 
 Layout
 ------
 
-The whole reference is drawn in Magic from eight leaves and measures 406770 um2 (doc/layout_gelref.png). The npn array is a 12 by 12 common-centroid array of single-emitter units, 16 of Q2 among 128 of Q1, with a ring of dummies. The pairs of the PTAT loop, the gain cells and the buffer are split into halves or quarters in common centroid between dummies, and c_dec is four 40.8 um cap_cmim plates. The pins are labelled on metal4 at the left edge of the routing channel.
+The whole reference is drawn in Magic from eight leaves and measures 425318 um2 (doc/layout_gelref.png). The npn array is a 12 by 12 common-centroid array of single-emitter units, 16 of Q2 among 128 of Q1, with a ring of dummies. The pairs of the PTAT loop, the gain cells and the buffer are split into halves or quarters in common centroid between dummies, and c_dec is four 40.8 um cap_cmim plates. The pins are labelled on metal4 at the left edge of the routing channel.
 
 .. image:: layout_gelref.png
 
 Curves
 ------
 
-The curves are drawn by ``make plots`` from single ``signoff sim`` runs on the extracted assembly.
+The curves are drawn by ``make plots`` from single ``signoff sim`` runs on the extracted assembly of commit ad494ed (2026-12-26).
 
 .. image:: plot_vref_temperature.png
 
@@ -296,9 +296,8 @@ vref and good on a 10 us supply ramp at the three corners.
 Limitations
 -----------
 
-- On a supply ramp of 1 us good rises for about 30 ns near 0.35 us, while vref is still at zero.
-- When vdd dips, good stays high for a short time after vref has left its value (3.3% at tt).
-- At fast_hot on a 3.0 V supply the start-up takes 20.4 us, just over the 20 us of the other corners' row.
+- When vdd dips, good stays high for about 0.5 us after vdd starts to fall, while vref has left its value (3.3% at tt, 5.3% at fast_hot).
+- With ss devices at 125 C, 3.0 V and worst-case passives, a crossing of the ranges outside the three corners, the start-up takes 21.0 us.
 - The temperature coefficient at slow_cold is above 40 ppm/C.
 - vref is untrimmed, and its sigma under mismatch is given in the table. A trim code is later work.
 - The noise is taken by .noise at the operating point, since ngspice has no periodic noise analysis.

@@ -25,63 +25,63 @@ Every leaf (npn_array, ptat_loop, startup, gain_cells, filter, buffer, level_shi
 
 ## Results
 
-Every figure below is from `signoff run` in .ci/run on a clean clone of commit d5b5df4 on 2026-12-25, which passed in 1678 s on 8 cores (gelref OPEN, every other configuration PASS). In signoff/gelref.toml every bench of the whole reference simulates the extracted assembly (capacitance only, wiring between the leaves included), the loop-gain benches open the core at their break points on the extracted leaves, and the benches' 1.2 V driver of fast is the kit's layout. The model, logic and flow rows come from their command benches. The rows from noise_drawn down come from the other configurations. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error to ready_valid and from noise_drawn down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.39 uA over the corners, all met). Each missed row stands in signoff/pending, so the verdict is SIGNOFF OPEN, not a sign-off. The figures are those of the run's values.csv files.
+Every figure below is from `signoff run` in .ci/run on a clean clone of commit ad494ed on 2026-12-26, which passed in 451 s on 8 cores with 38.5 minutes of processor time (user 37.9 and system 0.6 minutes, as `time bash .ci/run` printed them; gelref OPEN, every other configuration PASS). In signoff/gelref.toml every bench of the whole reference simulates the extracted assembly (capacitance only, wiring between the leaves included), the loop-gain benches open the core at their break points on the extracted leaves and read each loop by double injection at the running operating point, and the benches' 1.2 V driver of fast is the kit's layout. The model, logic and flow rows come from their command benches. The rows from noise_drawn down come from the other configurations. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error to ready_valid and from noise_drawn down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.36 uA over the corners, all met). Each missed row stands in signoff/pending, so the verdict is SIGNOFF OPEN, not a sign-off. The figures are those of the run's values.csv files, put into the table by scripts/results.tcl.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
 | vref_typical | 1 to 1.25 V at tt | 1.013 V | (tt only) | (tt only) | extracted assembly | met |
 | vref_corners | 0.95 to 1.3 V | 1.013 V | 1.015 V | 1.011 V | extracted assembly | met |
-| tc | at most 100 ppm/C | 37.64 ppm/C | 62.63 ppm/C | 23.44 ppm/C | extracted assembly | met |
-| tc_stretch | at most 40 ppm/C (stretch) | 37.64 ppm/C | 62.63 ppm/C | 23.44 ppm/C | extracted assembly | missed (stretch, gates nothing) |
-| vref_sigma | at most 20 mV at tt | 17.3 mV (40 samples) | (tt only) | (tt only) | extracted assembly | met |
-| line | at most 6 mV | 3.779 mV | 3.753 mV | 4.071 mV | extracted assembly | met |
-| noise | at most 400 uV rms at tt | 342.3 uV rms | (tt only) | (tt only) | extracted assembly | met |
-| settle_fast | at most 100 ns | 50.87 ns | 65 ns | 40.15 ns | extracted assembly | met |
-| settle_lp | at most 1000 ns | 558.8 ns | 686.1 ns | 471.4 ns | extracted assembly | met |
-| idd_fast | at most 500 uA at tt | 341.6 uA | (tt only) | (tt only) | extracted assembly | met |
-| idd_lp | at most 60 uA at tt | 58.3 uA | (tt only) | (tt only) | extracted assembly | met |
-| psrr_stretch | at least 25 dB (stretch) | 28.18 dB | 29.37 dB | 27.48 dB | extracted assembly | met |
-| startup | at most 20 us | 18.19 us | 18.68 us | 18.68 us | extracted assembly | met |
-| pm_buffer_fast | at least 50 deg | 77.26 deg | 78.78 deg | 75.44 deg | extracted leaves | met |
-| pm_buffer_lp | at least 50 deg | 84.81 deg | 85.39 deg | 84.02 deg | extracted leaves | met |
-| pm_bias | at least 50 deg | 61.3 deg | 61.25 deg | 62.02 deg | extracted leaves | met |
-| pm_gain | at least 50 deg | 60.79 deg | 66.4 deg | 53.91 deg | extracted leaves | met |
-| model_error | at most 2 mV | 0.5483 mV | 0.6765 mV | 0.4478 mV | model against extracted assembly | met |
+| tc | at most 100 ppm/C | 37.77 ppm/C | 63.29 ppm/C | 23.44 ppm/C | extracted assembly | met |
+| tc_stretch | at most 40 ppm/C (stretch) | 37.77 ppm/C | 63.29 ppm/C | 23.44 ppm/C | extracted assembly | missed (stretch, gates nothing) |
+| vref_sigma | at most 20 mV at tt | 12.7 mV (40 samples) | (tt only) | (tt only) | extracted assembly | met |
+| line | at most 6 mV | 3.926 mV | 4.403 mV | 3.935 mV | extracted assembly | met |
+| noise | at most 400 uV rms at tt | 316.3 uV rms | (tt only) | (tt only) | extracted assembly | met |
+| settle_fast | at most 100 ns | 51.1 ns | 65.18 ns | 40.46 ns | extracted assembly | met |
+| settle_lp | at most 1000 ns | 557.6 ns | 685.1 ns | 469.7 ns | extracted assembly | met |
+| idd_fast | at most 500 uA at tt | 340.3 uA | (tt only) | (tt only) | extracted assembly | met |
+| idd_lp | at most 60 uA at tt | 56.94 uA | (tt only) | (tt only) | extracted assembly | met |
+| psrr_stretch | at least 25 dB (stretch) | 28.61 dB | 30.03 dB | 27.92 dB | extracted assembly | met |
+| startup | at most 20 us | 15.59 us | 16.22 us | 15.15 us | extracted assembly | met |
+| pm_buffer_fast | at least 50 deg | 76.88 deg | 78.44 deg | 75.03 deg | extracted leaves | met |
+| pm_buffer_lp | at least 50 deg | 84.48 deg | 85.1 deg | 83.64 deg | extracted leaves | met |
+| pm_bias | at least 50 deg | 61.41 deg | 61.34 deg | 62.37 deg | extracted leaves | met |
+| pm_gain | at least 50 deg | 70.12 deg | 73.95 deg | 62.61 deg | extracted leaves | met |
+| model_error | at most 2 mV | 0.54 mV | 0.6011 mV | 0.4622 mV | model against extracted assembly | met |
 | logic_failures | at most 0 at tt | 0 | (tt only) | (tt only) | RTL and model in Icarus | met |
 | logic_reset | at most 0 at tt | 0 | (tt only) | (tt only) | RTL in Icarus | met |
 | flow_slack_slow | at least 0 ns at tt | 0.219 ns | (tt only) | (tt only) | routed netlist | met |
 | flow_slack_fast | at least 0 ns at tt | 0.064 ns | (tt only) | (tt only) | routed netlist | met |
 | flow_violations | at most 0 at tt | 0 | (tt only) | (tt only) | routed netlist | met |
-| bit_error | at most 0.5 mV | 0.0305 mV | 0.0183 mV | 0.02822 mV | extracted assembly | met |
-| good_valid | at most 1 % | 0.6735 % | 0.4448 % | 0.9027 % | extracted assembly | met |
-| good_valid_slow_ramp | at most 1 % | 0.3092 % | 0.2744 % | 0.4453 % | extracted assembly | met |
-| switch_time | at most 2000 ns | 407.6 ns | 409.2 ns | 970.5 ns | extracted assembly | met |
-| mode_kick | at most 1000 ns | 560.8 ns | 689 ns | 473.7 ns | extracted assembly | met |
-| npn_vd2_sigma | at most 1 mV at tt | 0.67 mV (40 samples) | (tt only) | (tt only) | extracted npn_array | met |
-| npn_dvd_sigma | at most 1.2 mV at tt | 0.76 mV (40 samples) | (tt only) | (tt only) | extracted npn_array | met |
-| startup_hot_low | at most 20 us, fast_hot at 3.0 V |  |  | 20.41 us | extracted assembly | missed, pending |
-| good_valid_hot_low | at most 1 %, fast_hot at 3.0 V |  |  | 0.7785 % | extracted assembly | met |
-| good_valid_fast_ramp | at most 1 %, 1 us ramp | 98.8 % | 0.4376 % | 1.046 % | extracted assembly | missed, pending |
-| startup_fast_ramp | at most 20 us, 1 us ramp | 10.54 us | 11.75 us | 14.8 us | extracted assembly | met |
-| dip_recovery | at most 1 % | 0.05637 % | 0.03666 % | 0.1435 % | extracted assembly | met |
-| dip_good_falls | at most 0.1 V | 0 V | 0 V | 0 V | extracted assembly | met |
-| good_valid_dip | at most 1 % | 3.332 % | 2.738 % | 5.313 % | extracted assembly | missed, pending |
-| powerup_wait | at most 12 us | 6.119 us | 1.344 us | 7.379 us | extracted assembly | met |
-| ready_valid | at most 0.5 mV | 0.2127 mV | 0.1158 mV | 0.361 mV | extracted assembly | met |
-| noise_drawn | at most 400 uV rms at tt | 342.3 uV rms | (tt only) | (tt only) | extracted assembly | met |
+| bit_error | at most 0.5 mV | 0.03456 mV | 0.02147 mV | 0.03441 mV | extracted assembly | met |
+| good_valid | at most 1 % | 0.4577 % | 0.3447 % | 0.3525 % | extracted assembly | met |
+| good_valid_slow_ramp | at most 1 % | 0.2935 % | 0.208 % | 0.474 % | extracted assembly | met |
+| switch_time | at most 2000 ns | 411.5 ns | 406.8 ns | 988.9 ns | extracted assembly | met |
+| mode_kick | at most 1000 ns | 559.7 ns | 688.1 ns | 472.1 ns | extracted assembly | met |
+| npn_vd2_sigma | at most 1 mV at tt | 0.672 mV (40 samples) | (tt only) | (tt only) | extracted npn_array | met |
+| npn_dvd_sigma | at most 1.2 mV at tt | 0.764 mV (40 samples) | (tt only) | (tt only) | extracted npn_array | met |
+| startup_hot_low | at most 20 us, fast_hot at 3.0 V |  |  | 17.47 us | extracted assembly | met |
+| good_valid_hot_low | at most 1 %, fast_hot at 3.0 V |  |  | 0.3265 % | extracted assembly | met |
+| good_valid_fast_ramp | at most 1 %, 1 us ramp | 0.4443 % | 0.3463 % | 0.4231 % | extracted assembly | met |
+| startup_fast_ramp | at most 20 us, 1 us ramp | 7.945 us | 9.882 us | 10.26 us | extracted assembly | met |
+| dip_recovery | at most 1 % | 0.06456 % | 0.03774 % | 0.05631 % | extracted assembly | met |
+| dip_good_falls | at most 0.1 V | 1.305 V | 1.258 V | 1.359 V | extracted assembly | missed, pending |
+| good_valid_dip | at most 1 % | 3.321 % | 2.774 % | 5.295 % | extracted assembly | missed, pending |
+| powerup_wait | at most 12 us | 5.438 us | 5.991 us | 0.2515 us | extracted assembly | met |
+| ready_valid | at most 0.5 mV | 0.1979 mV | 0.1127 mV | 0.3371 mV | extracted assembly | met |
+| noise_drawn | at most 400 uV rms at tt | 316.3 uV rms | (tt only) | (tt only) | extracted assembly | met |
 | npn_ratio | 1 to 1.06 | 1.023 | 1.015 | 1.045 | extracted leaves | met |
 | filter_pole | 40 to 110 kHz | 58.16 kHz | 45.08 kHz | 58.59 kHz | extracted leaves | met |
-| ptat_pm | at least 50 deg | 61.3 deg | 61.25 deg | 62.02 deg | extracted leaves | met |
-| startup_drawn | at most 20 us | 18.25 us | 18.69 us | 18.75 us | extracted leaves | met |
-| cells_pm | at least 50 deg | 76.06 deg | 77.99 deg | 73.89 deg | extracted leaves | met |
-| buffer_pm | at least 60 deg | 77.95 deg | 79.37 deg | 76.26 deg | drawn buffer | met |
+| ptat_pm | at least 50 deg | 61.41 deg | 61.34 deg | 62.37 deg | extracted leaves | met |
+| startup_drawn | at most 20 us | 15.73 us | 16.18 us | 15.26 us | extracted leaves | met |
+| cells_pm | at least 50 deg | 68.59 deg | 72.66 deg | 61.51 deg | extracted leaves | met |
+| buffer_pm | at least 60 deg | 77.6 deg | 79.04 deg | 75.87 deg | drawn buffer | met |
 | shift_delay | at most 10 ns | 7.053 ns | 8.799 ns | 6.589 ns | drawn level shifter | met |
 | c_dec_value | 8.8 to 11.2 pF | 10.08 pF | 11.07 pF | 9.081 pF | drawn c_dec | met |
 | gain_overdrive_min | at least 0.15 V | 0.1602 V | 0.1585 V | 0.1617 V | schematic | met |
 | gain_overdrive_max | at most 1.3 V | 1.276 V | 1.272 V | 1.281 V | schematic | met |
 | saturation_margin | at least 0.05 V | 0.194 V | 0.2392 V | 0.1494 V | schematic | met |
 
-good_valid_fast_ramp is also just missed at fast_hot (1.05%), where good rises a little before vref is within 1% of its value. The tc rows read higher than in earlier runs because the tc bench now reads its eleven true temperatures (doc/notes.rst, Temperature scale of the tc bench).
+The psrr bench's first point, at zero supply before its ramp, converged at slow_cold only by ngspice's transient fallback, which signoff notes; the rejection is read 30 us later from the transient. The ten slowest runs of that CI run were the model bench at its three corners (143 to 150 s each), tc at its three corners (88 to 89 s), mode at slow_cold and tt (57 to 58 s) and main at slow_cold and fast_hot (57 s), on a machine running eight of them at once.
 
 ## Ports
 
@@ -125,7 +125,7 @@ The project needs `signoff`, which judges every row at the tt, slow_cold and fas
 
 signoff's drc runs the kit's main and extra KLayout decks, whose reports hold the latch-up rule LU.b and the Metal1 to Metal5 wide-line spacing rules. The project writes no check of its own for these rules, because it writes no check that the sign-off makes, and signoff/pending keeps that item (layout_rule_script) open with this reason.
 
-Four planted faults are [[fault]] entries, each a patch in tests/faults/ applied to a copy: a start-up sense device on nb (fails startup), a third unit in cell 2's output sink mirror (moves the model's core gain and fails tc), a Q2 unit swapped with a dummy of the npn array (fails LVS), and ready released before SWITCH_CYCLES (fails the logic bench).
+Four planted faults are [[fault]] entries, each a patch in tests/faults/ applied to a copy: a start-up sense device on nb (fails startup), a third unit in cell 2's output sink mirror (lifts vref to about 1.41 V at tt and fails vref_typical in the main bench), a Q2 unit swapped with a dummy of the npn array (fails LVS), and ready released before SWITCH_CYCLES (fails the logic bench).
 
 ## Model and controller
 
@@ -141,13 +141,13 @@ Each leaf has a short Magic Tcl script in layout/, run by `make layout`, which w
 |---|---|---|
 | npn_array | 11028 | doc/layout_npn_array.png |
 | ptat_loop | 29740 | doc/layout_ptat_loop.png |
-| startup | 24198 | doc/layout_startup.png |
-| gain_cells | 90343 | doc/layout_gain_cells.png |
+| startup | 25468 | doc/layout_startup.png |
+| gain_cells | 97609 | doc/layout_gain_cells.png |
 | filter | 14347 | doc/layout_filter.png |
 | buffer | 37119 | doc/layout_buffer.png |
 | level_shifter | 2707 | doc/layout_level_shifter.png |
 | c_dec | 10087 | doc/layout_c_dec.png |
-| gelref (assembly) | 406770 | doc/layout_gelref.png |
+| gelref (assembly) | 425318 | doc/layout_gelref.png |
 
 ## Layout of the repository
 
