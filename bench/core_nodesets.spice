@@ -2,7 +2,8 @@
 * .op alone does not find it on the high-impedance nodes
 * KLU and a gmin step of 3 in place of 10: with the default solver the buffer's four points
 * at tt went through every gmin and source step and failed, and with KLU alone the PTAT loop's
-* point at slow_cold did; with both every point converges to the power-up's vbg
+* point at slow_cold did; with both every point converges to the power-up's vbg. The buffer's
+* bench, with node sets of its own, goes back to a step of 10
 .options klu gminfactor=3
 .nodeset v(xcore.pb)={vdd-1.03} v(xcore.nb)=0.77
 .nodeset v(vbg)=1.02 v(vfilt)=1.02

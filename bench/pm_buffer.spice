@@ -30,18 +30,24 @@ xground kick vdd 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 xconnect vout 0 kick 0 sg13_hv_nmos w=20u l=0.45u ng=4
 
 .include $ROOT/bench/core_nodesets.spice
-.nodeset v(pamp)=1.27 v(v1)=0.75 v(vout)=1.02 v(vinn)=1.02
+* the default gmin step of 10 in place of the core benches' 3: with the node sets below, every
+* point of this bench converges at the three corners and the five crossings; with a step of 3
+* and the same node sets, low power at tt failed
+.options gminfactor=10
+.nodeset v(pamp)=1.06 v(v1)=0.75 v(vout)=1.02 v(vinn)=1.02
 
-* the buffer's own nodes in the selected mode; without them low power does not converge at
-* fast_hot, where the fast legs' nodes sit at the rails
+* the buffer's own nodes in the selected mode, at their running levels at tt; the spread over
+* the corners and crossings is up to 0.2 V on the NMOS side and 0.4 V on the PMOS side. With
+* the levels of an earlier sizing, which sat at ff's, ss with best-case passives found no point
+* through any gmin or source step; without node sets low power does not converge at fast_hot
 .nodeset v(fast_hv)={mode*vdd} v(fast_hvb)={(1-mode)*vdd}
-.nodeset v(xbuffer.ncas)=1.23 v(xbuffer.nb)=0.6 v(xbuffer.tail)={mode ? 1.6 : 1.36}
-.nodeset v(xbuffer.folda)={mode ? 0.48 : 0.62} v(xbuffer.foldb)={mode ? 0.48 : 0.61}
-.nodeset v(xbuffer.mirror)={vdd-(mode ? 1.23 : 0.83)} v(xbuffer.mgate)={vdd-(mode ? 0.62 : 0.41)}
-.nodeset v(xbuffer.mdrain)={vdd-(mode ? 0.62 : 0.42)} v(xbuffer.nf)={mode ? 0.6 : 0.38}
-.nodeset v(xbuffer.pf)={vdd-(mode ? 0.94 : 0.53)} v(xbuffer.rep)={vdd-(mode ? 0.59 : 0.36)}
-.nodeset v(xbuffer.nf_sw)={mode ? 1.48 : vdd} v(xbuffer.tail_sw)={mode ? 1.7 : vdd}
-.nodeset v(xbuffer.folda_sw)={mode*0.47} v(xbuffer.foldb_sw)={mode*0.46} v(xbuffer.rep_sw)={mode*2.51}
+.nodeset v(xbuffer.ncas)=1.51 v(xbuffer.nb)=0.72 v(xbuffer.tail)={mode ? 1.76 : 1.56}
+.nodeset v(xbuffer.folda)={mode ? 0.615 : 0.73} v(xbuffer.foldb)={mode ? 0.61 : 0.72}
+.nodeset v(xbuffer.mirror)={vdd-(mode ? 1.55 : 1.23)} v(xbuffer.mgate)={vdd-(mode ? 0.775 : 0.615)}
+.nodeset v(xbuffer.mdrain)={vdd-(mode ? 0.775 : 0.615)} v(xbuffer.nf)={mode ? 0.72 : 0.545}
+.nodeset v(xbuffer.pf)={vdd-(mode ? 1.045 : 0.70)} v(xbuffer.rep)={vdd-(mode ? 0.75 : 0.56)}
+.nodeset v(xbuffer.nf_sw)={mode ? 1.51 : vdd} v(xbuffer.tail_sw)={mode ? 1.83 : vdd}
+.nodeset v(xbuffer.folda_sw)={mode*0.605} v(xbuffer.foldb_sw)={mode*0.6} v(xbuffer.rep_sw)={mode*(vdd-1.13)}
 
 * Ib in uA: the 16 units of Q2 carry 1 uA at the lone unit's density
 .include $ROOT/bench/ib_probe.spice
