@@ -82,7 +82,7 @@ Blocks
      - 78.3 / 84.8
      - 74.8 / 84.0
      - 77.7 / 84.9
-     - see below
+     - 75.9 / 84.0 (see below)
    * - startup t_start_us (startup)
      - 17.5
      - 21.0 (missed)
@@ -118,7 +118,13 @@ Every loop-gain figure is taken by double injection at the running operating poi
 
 The filter pole falls to 27.5 kHz with ss at 125 C and 3.0 V, below the 40 kHz of the drawn core's own filter row, and rises to 108 kHz with ff at -25 C and 3.6 V. The filter device's gate sits on vdd, so its conductance follows mobility, threshold and supply together, and no size of it meets both ends (doc/notes.rst, Filter pole at the crossings). The item crossing_filter_pole stays in signoff/pending.
 
-The buffer's operating point with ss and best-case passives was not found in this run: every gmin and source step failed, and the run was stopped after about 8 minutes in ngspice's transient fallback. In the first run of this round, with the earlier start-up and the default solver, it converged at 75.9 / 84.0 degrees. The item crossing_pm_buffer stays in signoff/pending.
+The buffer's operating point with ss and best-case passives was not found in the run of commit cc408bf: every gmin and source step failed, and the run was stopped after about 8 minutes in ngspice's transient fallback. Its node sets held the buffer's levels of an earlier sizing, near ff's. With them set to the running levels at tt and the default gmin step (commit 7965279, doc/notes.rst, The buffer's operating point at the crossings), the bench was run again at the five crossings as
+
+::
+
+   signoff sim crossings/gelref.toml pm_buffer --corner ff_hot_low,ss_hot_low,ff_cold_high,ff_passives_worst,ss_passives_best --samples 0 -j5
+
+Every point converged without the transient fallback. With ss and best-case passives the buffer reads 75.9 degrees fast and 84.0 degrees in low power, at vbg 1.0038 V and Ib 0.93 uA; the four other crossings read as in the table above to within 0.1 degree. The item crossing_pm_buffer is resolved.
 
 Start-up cases
 --------------

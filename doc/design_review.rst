@@ -386,6 +386,12 @@ A review of the whole reference, with runs on the extracted assembly, found one 
      - The switch sits below the unit, so that node is held at vdd once released, and nc's unit is 0.78 of a unit to keep the start-up at ff and -25 C. The loop-gain benches use KLU with a gmin step of 3, set those nodes to vdd, and stop unless Ib and the cells' gain are those of the running state.
      - pm_gain, pm_bias and pm_buffer benches at every corner. The check of the running state was run on a point that ngspice's transient fallback left at slow_cold (Ib read 285 uA) and stopped the run.
      - All converge without a fallback, with vbg within 0.1 mV of a transient power-up (case 42).
+   * - 51
+     - The buffer's loop-gain bench kept node sets at the levels of an earlier sizing, near ff's, and with ss and best-case passives at 27 C and 3.3 V found no operating point through any gmin or source step.
+     - Blocks pm_buffer_fast and pm_buffer_lp at that crossing.
+     - Node sets at the running levels of tt in each mode and the default gmin step (doc/notes.rst, The buffer's operating point at the crossings).
+     - pm_buffer at the three corners and the five crossings on commit 7965279, each point printed without the transient fallback.
+     - 75.9 / 84.0 degrees with ss and best-case passives; the other corners and crossings unchanged to within 0.1 degree.
 
 Review of the start-up change
 -----------------------------

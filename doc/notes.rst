@@ -273,6 +273,11 @@ Once the precharges followed Ib, the loop-gain benches' .op failed at tt through
 
 With its source on vdd rather than one switch drop below it, each unit carried more of its 0.82 of a unit. The start-up at tt went from 16.99 to 13.92 us, but at ff, -25 C and 3.6 V vref overshot to 1.24 V, sagged 1.4% after the release, and good rose while vref was still 1.4% low. nc's unit now has 5.1 um of length (0.78 of a unit). Longer units slowed the start-up at fast_hot and 3.0 V steeply (19.7 us at 5.3 um, 20.8 us with both units at 5.5 um), and a longer unit on da alone left the sag at ff and -25 C. Single runs of the startup bench on the kept sizes gave 15.59, 16.22 and 15.15 us at tt, slow_cold and fast_hot, 17.47 us at fast_hot and 3.0 V, and at the crossings 15.26 us with ff at -25 C and 3.6 V (good_valid 0.88%), 15.52 and 15.67 us with the passives at their corners, and 21.02 us with ss at 125 C and 3.0 V.
 
+The buffer's operating point at the crossings
+---------------------------------------------
+
+In the crossings run of commit cc408bf the buffer's loop-gain bench found no operating point with ss and best-case passives (27 C, 3.3 V): every gmin and source step failed and ngspice's transient fallback ran for minutes. Attempts on that crossing: KLU with gmin steps of 3 (the bench as it was), steps of 5, the default solver with steps of 3 and gmin = 1e-11 all failed; a bench that tried steps of 3, 2 and 5 in turn found the point only after the first had failed, and signoff voids a run with a failed operating point; an option of steps of 2 in the control section also failed. The cause was the node sets: printing the running point at the three corners and the five crossings showed the buffer's node sets at the levels of an earlier sizing, near ff's, 0.3 to 0.4 V away from ss's on the NMOS cascode and the PMOS mirror. The node sets now hold the running levels at tt of each mode (the spread over the corners and crossings is up to 0.2 V on the NMOS side and 0.4 V on the PMOS side), and with the core benches' gmin step of 3 low power at tt then failed, so the buffer's bench goes back to the default step of 10. Every point of that bench then converged at the three corners and the five crossings, with the same figures as before where it converged before, and 75.9 / 84.0 degrees with ss and best-case passives.
+
 Filter pole at the crossings
 ----------------------------
 
