@@ -73,16 +73,9 @@ foreach mode 1 0
     * (at slow_cold Ib read 285 uA, because the lone probe unit had not charged, and pm_bias
     * 74 deg); the run stops unless Ib and the cells' gain are those of the running state
     let cell_gain = (v(vbg) - v(xcore.vd2)) / (v(xcore.vd2) - v(xcore.vd1))
-    if v(ib_probe) > 3
-      echo "pm_buffer: the operating point is not the running state (Ib above 3 uA)"
-      quit 1
-    end
-    if cell_gain < 6.5
-      echo "pm_buffer: the operating point is not the running state (cell gain $&cell_gain)"
-      quit 1
-    end
-    if cell_gain > 8.7
-      echo "pm_buffer: the operating point is not the running state (cell gain $&cell_gain)"
+    let op_ib = v(ib_probe)
+    if (op_ib gt 3) + (cell_gain lt 6.5) + (cell_gain gt 8.7)
+      echo "pm_buffer: the operating point is not the running state (Ib $&op_ib uA, cell gain $&cell_gain)"
       quit 1
     end
     let currents[index] = v(ib_probe)
