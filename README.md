@@ -25,7 +25,7 @@ Every leaf (npn_array, ptat_loop, startup, gain_cells, filter, buffer, level_shi
 
 ## Results
 
-Every figure below is from `signoff run` in .ci/run on a clean clone of commit 028e8e5 on 2026-12-26, which passed in 561 s on 8 cores with 47.1 minutes of processor time (user 46.4 and system 0.7 minutes, as `time bash .ci/run` printed them; gelref OPEN, every other configuration PASS). The run of commit ad494ed, which the datasheet names, gave the same figures in 451 s and 38.5 processor minutes; between the two only the buffer's loop-gain bench changed its node sets. In signoff/gelref.toml every bench of the whole reference simulates the extracted assembly (capacitance only, wiring between the leaves included), the loop-gain benches open the core at their break points on the extracted leaves and read each loop by double injection at the running operating point, and the benches' 1.2 V driver of fast is the kit's layout. The model, logic and flow rows come from their command benches. The rows from noise_drawn down come from the other configurations. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error to ready_valid and from noise_drawn down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.36 uA over the corners, all met). Each missed row stands in signoff/pending, so the verdict is SIGNOFF OPEN, not a sign-off. The figures are those of the run's values.csv files, put into the table by scripts/results.tcl.
+Every figure below is from `signoff run` in .ci/run on a clean clone of commit 690def2 on 2026-12-26, which passed in 583 s on 8 cores with 49.8 minutes of processor time (user 49.1 and system 0.7 minutes, as `time bash .ci/run` printed them; gelref OPEN, every other configuration PASS). The runs of commits ad494ed, which the datasheet names, and 028e8e5 gave the same figures, in 451 s with 38.5 processor minutes and 561 s with 47.1; between them only the loop-gain benches changed, in the buffer's node sets and in how the check of the running state is written. In signoff/gelref.toml every bench of the whole reference simulates the extracted assembly (capacitance only, wiring between the leaves included), the loop-gain benches open the core at their break points on the extracted leaves and read each loop by double injection at the running operating point, and the benches' 1.2 V driver of fast is the kit's layout. The model, logic and flow rows come from their command benches. The rows from noise_drawn down come from the other configurations. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error to ready_valid and from noise_drawn down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.36 uA over the corners, all met). Each missed row stands in signoff/pending, so the verdict is SIGNOFF OPEN, not a sign-off. The figures are those of the run's values.csv files, put into the table by scripts/results.tcl.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Every figure below is from `signoff run` in .ci/run on a clean clone of commit 0
 | gain_overdrive_max | at most 1.3 V | 1.276 V | 1.272 V | 1.281 V | schematic | met |
 | saturation_margin | at least 0.05 V | 0.194 V | 0.2392 V | 0.1494 V | schematic | met |
 
-The psrr bench's first point, at zero supply before its ramp, converged at slow_cold only by ngspice's transient fallback, which signoff notes; the rejection is read 30 us later from the transient. The ten slowest runs of the CI run of commit 028e8e5 were the model bench at its three corners (176 to 185 s each), tc at its three corners (88 to 100 s), mode at slow_cold (69 s), pm_buffer and main at slow_cold (65 s each) and main at tt (64 s), on a machine running eight of them at once; each time is from its run folder's files, from the deck's writing to the log's last line.
+The psrr bench's first point, at zero supply before its ramp, converged at slow_cold only by ngspice's transient fallback, which signoff notes; the rejection is read 30 us later from the transient. The ten slowest runs of the CI run of commit 690def2 were the model bench at its three corners (205 to 207 s each), tc at its three corners (99 to 102 s), mode at its three corners (75 to 76 s) and pm_buffer at slow_cold (65 s), on a machine running eight of them at once; each time is from its run folder's files, from the deck's writing to the log's last line.
 
 ## Ports
 
