@@ -7,8 +7,8 @@ E {}
 T {triode 0.5u/25u with its gate on vdd: about 320 kOhm at tt} 0 -160 0 0 0.2 0.2 {}
 T {gate on vdd costs no current, and mobility and overdrive move the pole only 42 to 57 kHz over the corners} 0 -130 0 0 0.2 0.2 {}
 T {c_filt as seven 28.85u plates (8.8 pF, 57 kHz at tt), since the kit's generator draws plates up to 30 um} 400 120 0 0 0.2 0.2 {}
-T {the bypass releases about 0.4 pC of channel charge on opening; half-length dummies on both sides, gated by bypb, take it back} 200 70 0 0 0.2 0.2 {}
-T {bypass at three times MR's width: vfilt follows vbg with a quarter of the filter time constant during the start-up} 200 100 0 0 0.2 0.2 {}
+T {short bypass: its gate moves about 40 fC on opening, so the few ns by which bypb lags byp leave vref within 1 mV in fast mode; half-length dummies on both sides, gated by bypb, take it back} 200 70 0 0 0.2 0.2 {}
+T {bypass at MR's width and a third of its length: vfilt follows vbg with a quarter of the filter time constant during the start-up} 200 100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -60 0 0 {name=p3 lab=vbg}
@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vfilt}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MB l=25u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MB l=8.3u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=byp}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l7 sig_type=std_logic lab=vfilt}
@@ -46,12 +46,12 @@ C {devices/lab_pin.sym} 400 730 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C_FILT7 model=cap_cmim w=28.85e-6 l=28.85e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 770 0 1 {name=l42 sig_type=std_logic lab=vfilt}
 C {devices/lab_pin.sym} 400 830 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MBD1 l=12.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MBD1 l=4.15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l12 sig_type=std_logic lab=bypb}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l13 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MBD2 l=12.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MBD2 l=4.15u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l15 sig_type=std_logic lab=vfilt}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l16 sig_type=std_logic lab=bypb}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l17 sig_type=std_logic lab=vfilt}
