@@ -79,6 +79,8 @@ build/plots/%/done: | netlists layout
 crossings: netlists layout
 	tclsh scripts/crossings.tcl "npn filter pm_bias cells pm_buffer" & tclsh scripts/crossings.tcl "startup kick_fast kick_lp dcop"; wait
 	tclsh scripts/crossings.tcl "startup_fast_ramp dip" "tt slow_cold fast_hot" & tclsh scripts/crossings.tcl startup_slow "ff_hot_low ss_hot_low"; wait
+	tclsh scripts/crossings.tcl startup_fast \
+		"ff_hot_low ss_hot_low ff_cold_high ff_passives_worst ss_passives_best ss_cold_high tt_cold_low tt_hot_high"
 
 main: netlists layout
 	signoff sim signoff/gelref.toml main --corner tt

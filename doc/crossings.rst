@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, on the drawn assembly and its extracted leaves as the sign-off simulates them. The design and benches were those of commit cc408bf (2026-12-26), run by the four lists of `make crossings` with scripts/crossings.tcl, which writes each command and the lines it printed into build/crossings/ and gives each run a folder of its own. The corners are in crossings/gelref.toml. Each case was run as
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, on the drawn assembly and its extracted leaves as the sign-off simulates them. The design and benches were those of commit cc408bf (2026-12-26), run by the lists of `make crossings` with scripts/crossings.tcl, which writes each command and the lines it printed into build/crossings/ and gives each run a folder of its own. The start-up cases at the crossings (startup and startup_fast) were run again on the circuit of commit 90f52a8, after the filter's bypass device was shortened. The corners are in crossings/gelref.toml. Each case was run as
 
 ::
 
@@ -40,6 +40,21 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
      - best case
      - 3.3 V
      - 27 C
+   * - ss_cold_high (startup_fast only)
+     - ss
+     - typical
+     - 3.6 V
+     - -25 C
+   * - tt_cold_low (startup_fast only)
+     - tt
+     - typical
+     - 3.0 V
+     - -25 C
+   * - tt_hot_high (startup_fast only)
+     - tt
+     - typical
+     - 3.6 V
+     - 125 C
 
 Blocks
 ------
@@ -83,18 +98,18 @@ Blocks
      - 74.8 / 84.0
      - 77.7 / 84.9
      - 75.9 / 84.0 (see below)
-   * - startup t_start_us (startup)
+   * - startup t_start_us (startup), low-power mode
      - 17.5
      - 21.0 (missed)
-     - 15.3
+     - 15.2
      - 15.5
-     - 15.7
-   * - startup good_error_pct
-     - 0.33
-     - 0.19
-     - 0.88
-     - 0.40
-     - 0.52
+     - 15.6
+   * - startup good_error_pct, low-power mode
+     - 0.03
+     - 0.01
+     - 0.63
+     - 0.22
+     - 0.28
    * - kick_fast settle_ns / idd_ua
      - 42.0 / 453
      - 62.9 / 410
@@ -129,9 +144,9 @@ Every point converged without the transient fallback. With ss and best-case pass
 Start-up cases
 --------------
 
-The start-up bench ran at every crossing with its supply at the corner's vdd and again at 3.0 V. Every case is within 18 us and good_valid is below 1%, except ss with 125 C, 3.0 V and worst-case passives, which arrives in 21.0 us with good_valid at 0.19% (doc/notes.rst, Start-up with slow devices at the hot low supply). That case stays in signoff/pending as crossing_startup. The rows startup_hot_low and good_valid_hot_low of signoff/gelref.toml keep the ff case at 3.0 V and 125 C (17.5 us and 0.33% here).
+The start-up bench ran in low-power mode at every crossing with its supply at the corner's vdd and again at 3.0 V. In low-power mode every case is within 18 us and good_valid is below 1%, except ss with 125 C, 3.0 V and worst-case passives, which arrives in 21.0 us with good_valid at 0.01% (doc/notes.rst, Start-up with slow devices at the hot low supply). That case stays in signoff/pending as crossing_startup. The rows startup_hot_low and good_valid_hot_low of signoff/gelref.toml keep the ff case at 3.0 V and 125 C (17.5 us and 0.03% here).
 
-.. list-table:: Start-up at 3.0 V
+.. list-table:: Start-up at 3.0 V, low-power mode
    :header-rows: 1
 
    * - crossing
@@ -139,13 +154,46 @@ The start-up bench ran at every crossing with its supply at the corner's vdd and
      - good_error_pct
    * - ff_cold_high
      - 16.4
-     - 0.61
+     - 0.43
    * - ff_passives_worst
      - 16.4
-     - 0.29
+     - 0.13
    * - ss_passives_best
      - 16.7
-     - 0.38
+     - 0.18
+
+The startup_fast bench, the same 10 us ramp with fast high, ran at the five crossings and at the three further cases of the table of corners. In fast mode every case is within 18 us and good_valid is below 1%, except ss with 125 C, 3.0 V and worst-case passives, which arrives in 20.9 us, as in low-power mode. At the release of the filter bypass vref moves by at most 0.77 mV.
+
+.. list-table:: Start-up in fast mode
+   :header-rows: 1
+
+   * - crossing
+     - t_start_us
+     - good_error_pct
+   * - ff_hot_low
+     - 17.4
+     - 0.13
+   * - ss_hot_low
+     - 20.9 (missed)
+     - 0.08
+   * - ff_cold_high
+     - 15.1
+     - 0.74
+   * - ff_passives_worst
+     - 15.4
+     - 0.27
+   * - ss_passives_best
+     - 15.5
+     - 0.36
+   * - ss_cold_high
+     - 14.2
+     - 0.46
+   * - tt_cold_low
+     - 14.5
+     - 0.36
+   * - tt_hot_high
+     - 16.9
+     - 0.11
 
 The 1 ms ramp (startup_slow) met good_valid_slow_ramp at both hot 3.0 V crossings, 0.26% with ff and 0.15% with ss, with good rising at 931 and 970 us.
 

@@ -282,3 +282,12 @@ Filter pole at the crossings
 ----------------------------
 
 The filter's resistor is a 0.5/25 um HV NMOS in triode with its gate on vdd, so its conductance follows the mobility, the threshold and vdd - vbg together. Over the crossings the pole runs from 27.5 kHz (ss, 125 C, 3.0 V, worst-case passives) to 108 kHz (ff, -25 C, 3.6 V, best-case passives), a ratio of 3.9, while the drawn core's own row allows 40 to 110 kHz, a ratio of 2.75. Any size scales both ends alike. In scratch copies of the extracted filter run at those two crossings, 0.75/25 um gave 41.2 and 166 kHz, 0.5/17 um gave 40.6 and 160 kHz, and 0.6/25 um gave 32.8 and 131 kHz. So no size of this device meets both ends, and a gate bias that tracks the device (a replica that holds its overdrive) would change the plan. The sign-off corners give 45 to 59 kHz. The crossing stays open in signoff/pending, and its effect on the start-up is measured directly by the startup bench at that crossing.
+
+Start-up in fast mode
+---------------------
+
+Every start-up bench held fast low, but mode_control passes fast_req on from the first clock after reset, so an ADC that asks for fast mode powers the reference up in it. The startup_fast bench (the startup bench with fast high) gave 22.70, 16.10 and 21.70 us at tt, slow_cold and fast_hot on commit b8fa4a6, with 1.24, 0.84 and 1.54% of error while good was high. vref was within 1% from 15.5 us at tt, 3.2 mV below its final value, and left the band once for about 14 ns as good rose. The start-up time was therefore good's rise.
+
+A run that saved byp, good_hv, vbg and vfilt showed the cause. The bypass device (1.5/25 um) moves about 310 fC of gate charge between 3.3 V and 0. byp fell over about 70 ns, because the start-up's inverters square the slow delay ramp only partly and byp carries the bypass gate and its track, and the dummies' gate good_hv rose only after byp had crossed half of vdd. While byp fell, the bypass gave its charge to vbg and vfilt with no dummy on yet. vbg fell from 1.011 to 0.888 V and pulled vfilt down through the bypass that still conducted, by 13 mV. In fast mode the buffer followed vfilt within nanoseconds (12.5 mV at vref), and in low-power mode it was too slow to (4.6 mV). The schematic view dipped only 4 mV, since the drawn wiring slows byp and good_hv.
+
+The bypass keeps its conductance, three times MR's, and is now short. At 0.3/5 um it moves 15 fC and vref moved at most 0.26 mV at the release over the corners and crossings, but the narrow device's drain and source straps failed the filter's DRC (M2.d, Metal2 area). At MR's width and a third of its length, 0.5/8.3 um with dummies of 0.5/4.15 um, it moves about 40 fC. Single runs of startup_fast on the extracted assembly of commit 90f52a8 gave 15.48, 16.13 and 15.05 us at tt, slow_cold and fast_hot, with 0.32, 0.27 and 0.10% of error while good was high, and vref moved at most 0.83 mV at the release at the three corners and the eight crossings of doc/crossings.rst. The startup bench in low-power mode reads 15.55 us at tt, as before. The dummies still turn on a few nanoseconds after the bypass turns off, which at this charge no longer shows at vref.
