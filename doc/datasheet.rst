@@ -95,7 +95,7 @@ The corners are tt (3.3 V, 27 C), slow_cold (ss with worst-case passives and HBT
 Electrical characteristics
 --------------------------
 
-Figures come from the sign-off run of .ci/run on a clean clone of commit ad494ed (2026-12-26). Min and max are taken over the three corners, typical is tt, and every figure is from the extracted assembly (capacitance only), except the phase margins, which are taken by double injection on the extracted leaves at the loops' break points, and the model's agreement, which compares the model with the extracted assembly. The sigma is taken at tt only.
+Figures come from the sign-off run of .ci/run on a clean clone of commit 1132cf1 (2026-12-26). Min and max are taken over the three corners, typical is tt, and every figure is from the extracted assembly (capacitance only), except the phase margins, which are taken by double injection on the extracted leaves at the loops' break points, and the model's agreement, which compares the model with the extracted assembly. The sigma is taken at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -115,32 +115,32 @@ Figures come from the sign-off run of .ci/run on a clean clone of commit ad494ed
    * - Temperature coefficient
      - box method, -25 to 125 C
      - 23.4
-     - 37.8
-     - 63.3
+     - 38.1
+     - 64.3
      - ppm/C
    * - Sigma of vref
      - mismatch, 40 samples, tt, untrimmed
      -
-     - 12.7
+     - 14.2
      -
      - mV
    * - Line regulation
      - vdd 3.0 to 3.6 V
      -
-     - 3.93
-     - 4.40
+     - 3.07
+     - 3.71
      - mV
    * - Output noise
      - 10 Hz to 10 MHz, fast mode, tt
      -
-     - 316
+     - 317
      -
      - uV rms
    * - PSRR
      - 1 MHz, fast mode
-     - 27.9
-     - 28.6
-     - 30.0
+     - 30.7
+     - 31.2
+     - 32.4
      - dB
    * - Settling to 0.5 mV, fast mode
      - 1 pF kick, 1 ns edges
@@ -157,8 +157,8 @@ Figures come from the sign-off run of .ci/run on a clean clone of commit ad494ed
    * - Error 100 ns after each of ten kicks
      - fast mode, kicks every 125 ns
      -
-     - 0.035
-     - 0.035
+     - 0.034
+     - 0.034
      - mV
    * - Supply current, fast mode
      - tt, idle
@@ -173,28 +173,34 @@ Figures come from the sign-off run of .ci/run on a clean clone of commit ad494ed
      -
      - uA
    * - Start-up to 1%
-     - 10 us supply ramp
-     - 15.2
-     - 15.6
+     - from the start of a 10 us supply ramp, low-power mode
+     - 15.1
+     - 15.5
      - 16.2
      - us
    * - Start-up to 1%
-     - 10 us ramp to 3.0 V, fast_hot
+     - from the start of a 10 us supply ramp, fast mode
+     - 15.1
+     - 15.5
+     - 16.1
+     - us
+   * - Start-up to 1%
+     - from the start of a 10 us ramp to 3.0 V, fast_hot, low-power mode
      -
      -
      - 17.5
      - us
    * - vref within 0.5 mV after good rises
-     - 10 us supply ramp
-     - 0.25
-     - 5.4
-     - 6.0
+     - 10 us supply ramp, low-power mode
+     - 0
+     - 3.9
+     - 5.1
      - us
    * - Return to 0.5 mV after a change of fast
      - either direction
      - 407
-     - 412
-     - 989
+     - 415
+     - 1040
      - ns
    * - Buffer phase margin
      - 10 and 11 pF, both modes
@@ -217,14 +223,14 @@ Figures come from the sign-off run of .ci/run on a clean clone of commit ad494ed
    * - Model against transistors
      - largest difference, -25 to 125 C
      -
+     - 0.49
      - 0.54
-     - 0.60
      - mV
 
 Operation
 ---------
 
-After vdd passes about 2.8 V the start-up injects current into the PTAT loop until its own copy of Ib shows that the loop runs, and bypasses half of the filter resistance so that vfilt follows vbg. While Ib rises, cell 1's sink gate and cell 2's input mirror are fed from pb units so that they follow it, and those feeds are cut 4 to 6 us before the bypass opens. About 10 us later, once a replica of cell 2's tightest headroom carries 97% of its current, the bypass opens and good rises. good falls as soon as that headroom or the loop current is lost, for example when vdd dips.
+After vdd passes about 2.8 V the start-up injects current into the PTAT loop until its own copy of Ib shows that the loop runs, and cuts the filter resistance to a quarter with a bypass device so that vfilt follows vbg. While Ib rises, cell 1's sink gate and cell 2's input mirror are fed from pb units so that they follow it, and those feeds are cut 4 to 6 us before the bypass opens. About 10 us later, once a replica of cell 2's tightest headroom carries 97% of its current, the bypass opens and good rises. good falls as soon as that headroom or the loop current is lost, for example when vdd dips.
 
 In fast mode the buffer's folded legs carry about 300 uA and settle a kick within 100 ns. In low-power mode only the core and the buffer's base legs run. A change of fast steers the fast legs' currents at their drains, so the bias lines stay up, and vref returns within 0.5 mV in about 0.4 us. mode_control holds ready low for SWITCH_CYCLES (100 cycles, 2 us at 50 MHz) after each change of fast, which covers that return at every corner.
 
@@ -275,7 +281,7 @@ The whole reference is drawn in Magic from eight leaves and measures 425318 um2 
 Curves
 ------
 
-The curves are drawn by ``make plots`` from single ``signoff sim`` runs on the extracted assembly of commit ad494ed (2026-12-26).
+The curves are drawn by ``make plots`` from single ``signoff sim`` runs on the extracted assembly of commit 90f52a8 (2026-12-26).
 
 .. image:: plot_vref_temperature.png
 
@@ -291,13 +297,13 @@ Output noise density in fast mode at tt.
 
 .. image:: plot_startup.png
 
-vref and good on a 10 us supply ramp at the three corners.
+vref and good on a 10 us supply ramp at the three corners, low-power mode.
 
 Limitations
 -----------
 
-- When vdd dips, good stays high for about 0.5 us after vdd starts to fall, while vref has left its value (3.3% at tt, 5.3% at fast_hot).
-- With ss devices at 125 C, 3.0 V and worst-case passives, a crossing of the ranges outside the three corners, the start-up takes 21.0 us.
+- When vdd dips, good stays high for about 0.5 us after vdd starts to fall, while vref has left its value (2.6% at tt, 3.5% at fast_hot).
+- With ss devices at 125 C, 3.0 V and worst-case passives, a crossing of the ranges outside the three corners, the start-up takes 21.0 us in low-power mode and 20.9 us in fast mode.
 - The temperature coefficient at slow_cold is above 40 ppm/C.
 - vref is untrimmed, and its sigma under mismatch is given in the table. A trim code is later work.
 - The noise is taken by .noise at the operating point, since ngspice has no periodic noise analysis.

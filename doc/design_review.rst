@@ -392,6 +392,12 @@ A review of the whole reference, with runs on the extracted assembly, found one 
      - Node sets at the running levels of tt in each mode and the default gmin step (doc/notes.rst, The buffer's operating point at the crossings).
      - pm_buffer at the three corners and the five crossings on commit 7965279, each point printed without the transient fallback.
      - 75.9 / 84.0 degrees with ss and best-case passives; the other corners and crossings unchanged to within 0.1 degree.
+   * - 52
+     - Fast mode: releasing the 1.5/25 um filter bypass moved vref 12.5 mV for 14 ns (22.7 us at tt).
+     - Missed startup_fast.
+     - A 0.5/8.3 um bypass, dummies scaled.
+     - startup_fast at every corner.
+     - 15.5 / 16.1 / 15.1 us, commit 1132cf1.
 
 Review of the start-up change
 -----------------------------
