@@ -162,7 +162,7 @@ The start-up bench ran in low-power mode at every crossing with its supply at th
      - 16.7
      - 0.18
 
-The startup_fast bench, the same 10 us ramp with fast high, ran at the five crossings and at the three further cases of the table of corners. In fast mode every case is within 18 us and good_valid is below 1%, except ss with 125 C, 3.0 V and worst-case passives, which arrives in 20.9 us, as in low-power mode. At the release of the filter bypass vref moves by at most 0.77 mV.
+The startup_fast bench, the same 10 us ramp with fast high, ran at the five crossings and at the three further cases of the table of corners. In fast mode every case is within 18 us and good_valid is below 1%, except ss with 125 C, 3.0 V and worst-case passives, which arrives in 20.9 us, as in low-power mode. At the release of the filter bypass vref moves by at most 0.77 mV, read from each run's startup.txt as the lowest vref within 300 ns after good rises against its level 20 ns before.
 
 .. list-table:: Start-up in fast mode
    :header-rows: 1
