@@ -10,7 +10,7 @@ LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout pictures plots crossings main test unit signoff clean
+.PHONY: all netlists layout rules pictures plots crossings main test unit signoff clean
 
 all: netlists layout
 
@@ -54,6 +54,10 @@ build/lvs/gelref.spice: $(LVS_NETLISTS) netlist/gelref.spice
 	cat $(LVS_NETLISTS) > $@
 	sed -n '/^\.subckt gelref/,/^\.ends gelref/p' netlist/gelref.spice | grep -v '^cw_' >> $@
 
+# the wide-line spacings of every drawn cell and of the assembly, by the project's own runset
+rules: layout
+	tclsh scripts/layout_rules.tcl build/rules $(DRAWN:%=build/layout/%.gds) build/layout/gelref.gds
+
 # pictures of the drawn leaves for doc/, committed; CI does not make them
 PYTHON_EXE ?= python3
 pictures: $(DRAWN:%=doc/layout_%.png) doc/layout_gelref.png
@@ -91,7 +95,7 @@ unit:
 signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlists unit signoff
+test: netlists unit rules signoff
 
 clean:
 	rm -rf build

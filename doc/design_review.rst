@@ -105,9 +105,9 @@ Second reading of the plan
    * - 13
      - The plan dropped the project's own script that measures LU.b and the wide-line spacings on the finished layout, which the specification asks for beside the kit's DRC.
      - Misses a required check.
-     - No script of the project's own: signoff's drc runs the kit's main and extra decks, whose reports hold LU.b and the Metal1 to Metal5 wide-line spacings, and the project writes no check that the sign-off makes.
-     - signoff run signoff/core.toml, check drc, on the five drawn leaves (pending key layout_rule_script keeps the item with this reason).
-     - drc passed on the five leaves with zero errors in the kit's decks.
+     - The wide-line spacings of Metal1 to Metal5 and TopMetal2 are measured by the project's runset scripts/wide_lines.drc on every drawn cell and the assembly, because the kit's wide-line rules that signoff's drc runs did not report the 144 Metal2 spacings of 0.225 um that the npn array once had (pending key wide_line_rules, a tool item). LU.b has no script of the project's own: signoff's drc runs the kit's rule (pending key layout_rule_script).
+     - make rules, in make test; tests/rules.test (known cases drawn in Magic, and the npn array's 0.45 um risers as a planted patch in a copy).
+     - No wide-line marker on any drawn cell or the assembly; 144 M2.e markers on the planted copy (make rules and tests/rules.test, 2026-12-27). signoff's drc passes every drawn cell.
    * - 14
      - No planned run takes the binding rows on the extracted whole reference, where the specification takes them.
      - Blocks sign-off of the binding rows.

@@ -293,3 +293,8 @@ A run that saved byp, good_hv, vbg and vfilt showed the cause. The bypass device
 The bypass keeps its conductance, three times MR's, and is now short. At 0.3/5 um it moves 15 fC and vref moved at most 0.26 mV at the release (the lowest vref within 300 ns after good rises, against its level 20 ns before, read from each run's startup.txt) over the corners and crossings, but the narrow device's drain and source straps failed the filter's DRC (M2.d, Metal2 area). At MR's width and a third of its length, 0.5/8.3 um with dummies of 0.5/4.15 um, it moves about 40 fC. Single runs of startup_fast on the extracted assembly of commit 90f52a8 gave 15.48, 16.13 and 15.05 us at tt, slow_cold and fast_hot, with 0.32, 0.27 and 0.10% of error while good was high, and vref moved at most 0.83 mV at the release at the three corners and the eight crossings of doc/crossings.rst, read the same way. The startup bench in low-power mode reads 15.55 us at tt, as before. The dummies still turn on a few nanoseconds after the bypass turns off, which at this charge no longer shows at vref.
 
 The CI run of commit 1132cf1 then read three rows differently from the run of commit 690def2. Line regulation fell from 3.93 to 3.07 mV at tt and PSRR at 1 MHz rose from 28.6 to 31.2 dB, because the dummies' gate, good_hv, follows vdd: the old dummy on vfilt put about 90 fF from it onto vfilt, and the 0.6 V step of the line bench over 20 us then drove about 2.8 nA through the filter resistance, about 0.9 mV. The sigma of vref under mismatch rose from 12.7 to 14.2 mV over the 40 samples at tt. The extracted assembly lists the filter's devices at other places after the change, so the same seeds draw other mismatch for the devices between them. The old extracted netlist with only the three devices' sizes changed in place gave 12.69 mV over the same 40 samples, each sample within 0.31 mV of its old value, so the change is that of the draw and lies within the spread of a 40-sample sigma (about 11%).
+
+Wide-line spacing in the npn array
+----------------------------------
+
+The kit's npn13G2 cell carries its emitter on a Metal2 pad 1.85 um wide, and each unit's anode riser runs beside that pad over 1.07 um. Metal2 beside a line wider than 0.39 um over a run of more than 1 um needs 0.24 um (M2.e). A riser as wide as its 0.45 um via left 0.225 um in each of the 144 units of the 12 by 12 array, which signoff's drc did not report (signoff/pending, wide_line_rules). The riser and its vias are 0.35 um wide and keep 0.325 um from the pad. A single run of the npn bench at tt on the extracted array (signoff sim, 2026-12-27) reads the same ratio as before, 1.0234. The project's runset scripts/wide_lines.drc now measures the wide-line spacings of every drawn cell and the assembly in make test.

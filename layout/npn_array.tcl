@@ -45,17 +45,19 @@ for {set row -1} {$row <= $size} {incr row} {
         # emitter to the vss bus
         rect via2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 
-        # anode up or down to its bus
+        # anode up or down to its bus; the riser is 0.35 um wide so that it keeps
+        # 0.325 um from the unit's 1.85 um wide Metal2 emitter pad, whose left
+        # edge is at x - 0.925 (0.24 um beside a line wider than 0.39 um)
         if {$kind eq "dummy"} {
             set target $bus(vss)
         } else {
             set target $bus($kind)
         }
-        rect via1 [expr {$x - 1.6}] [expr {$y - 0.2}] [expr {$x - 1.15}] [expr {$y + 0.2}]
+        rect via1 [expr {$x - 1.6}] [expr {$y - 0.2}] [expr {$x - 1.25}] [expr {$y + 0.2}]
         set low [expr {min(-0.3, $target - 0.35)}]
         set high [expr {max(0.3, $target + 0.35)}]
-        rect metal2 [expr {$x - 1.6}] [expr {$y + $low}] [expr {$x - 1.15}] [expr {$y + $high}]
-        rect via2 [expr {$x - 1.6}] [expr {$y + $target - 0.25}] [expr {$x - 1.15}] [expr {$y + $target + 0.25}]
+        rect metal2 [expr {$x - 1.6}] [expr {$y + $low}] [expr {$x - 1.25}] [expr {$y + $high}]
+        rect via2 [expr {$x - 1.6}] [expr {$y + $target - 0.25}] [expr {$x - 1.25}] [expr {$y + $target + 0.25}]
     }
 }
 

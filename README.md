@@ -106,7 +106,7 @@ On a fresh machine with the tool image (ngspice, xschem, Magic, Netgen, KLayout,
 
 ```
 apt-get install -y tcl tcllib make rsync && make main     # the main bench at tt; prints vref_v
-apt-get install -y tcl tcllib make rsync && make test     # tcltest suite, then signoff run on each configuration
+apt-get install -y tcl tcllib make rsync patch && make test     # tcltest suite, wide-line spacings, then signoff run on each configuration
 ```
 
 .ci/run does the second and is what CI calls.
@@ -125,7 +125,7 @@ The project needs `signoff`, which judges every row at the tt, slow_cold and fas
 | signoff/c_dec.toml | analog | the drawn decoupling capacitor, its capacitance |
 | signoff/schematic.toml | models | the rows read from devices by name (gain-cell overdrives and saturation margins), on the schematics, because extraction renumbers devices |
 
-signoff's drc runs the kit's main and extra KLayout decks, whose reports hold the latch-up rule LU.b and the Metal1 to Metal5 wide-line spacing rules. The project writes no check of its own for these rules, because it writes no check that the sign-off makes, and signoff/pending keeps that item (layout_rule_script) open with this reason.
+signoff's drc runs the kit's main and extra KLayout decks, whose reports hold the latch-up rule LU.b and the wide-line spacing rules of Metal1 to Metal5 and TopMetal2. The kit's deck writes each wide-line rule as a separation between a metal and its own wide part. On Metal2 that check found none of 144 places where the npn array, drawn with 0.45 um anode risers, had a riser 0.225 um beside a 1.85 um wide emitter pad over 1.07 um, and signoff's drc passed that array; tests/faults/npn_riser_wide.patch draws those risers again in a copy. So the project measures the wide-line spacings with a runset of its own, scripts/wide_lines.drc, which `make rules` (part of `make test`) runs on every drawn cell and on the assembly and which fails on any marker. tests/rules.test runs it on known cases drawn in Magic and on the patched copy (144 M2.e markers). signoff/pending keeps this as a tool item (wide_line_rules). LU.b has no script of the project's own yet: signoff's drc runs the kit's rule, and signoff/pending keeps that part (layout_rule_script) open.
 
 Four planted faults are [[fault]] entries, each a patch in tests/faults/ applied to a copy: a start-up sense device on nb (fails startup), a third unit in cell 2's output sink mirror (lifts vref to about 1.41 V at tt and fails vref_typical in the main bench), a Q2 unit swapped with a dummy of the npn array (fails LVS), and ready released before SWITCH_CYCLES (fails the logic bench).
 
@@ -161,7 +161,7 @@ Each leaf has a short Magic Tcl script in layout/, run by `make layout`, which w
 | model/ | the real-number model, its bench and its fit in Tcl |
 | rtl/, tb/, flow/ | mode_control, its testbench and reset test, and its flow script |
 | bench/ | one ngspice deck per bench |
-| scripts/ | measurement procedures, the results tables, the datasheet's plots and the crossings run in Tcl, the layout pictures in Python |
+| scripts/ | measurement procedures, the results tables, the datasheet's plots, the crossings run and the wide-line spacing run in Tcl, the wide-line runset for KLayout, the layout pictures in Python |
 | tests/ | tcltest files and the planted faults |
 | signoff/ | the configurations, the copied lock and the pending list |
 | crossings/ | the configuration of the crossings run (make crossings), outside CI |
