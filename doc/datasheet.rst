@@ -95,7 +95,7 @@ The corners are tt (3.3 V, 27 C), slow_cold (ss with worst-case passives and HBT
 Electrical characteristics
 --------------------------
 
-Figures come from the sign-off run of .ci/run on a clean clone of commit 1132cf1 (2026-12-26). Min and max are taken over the three corners, typical is tt, and every figure is from the extracted assembly (capacitance only), except the phase margins, which are taken by double injection on the extracted leaves at the loops' break points, and the model's agreement, which compares the model with the extracted assembly. The sigma is taken at tt only.
+Figures come from the sign-off run of .ci/run on a clean clone of commit 3ecb502 (2026-12-27). Min and max are taken over the three corners, typical is tt, and every figure is from the extracted assembly (capacitance only), except the phase margins, which are taken by double injection on the extracted leaves at the loops' break points, and the model's agreement, which compares the model with the extracted assembly. The sigma is taken at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ Figures come from the sign-off run of .ci/run on a clean clone of commit 1132cf1
    * - Line regulation
      - vdd 3.0 to 3.6 V
      -
-     - 3.07
+     - 3.06
      - 3.71
      - mV
    * - Output noise
@@ -174,7 +174,7 @@ Figures come from the sign-off run of .ci/run on a clean clone of commit 1132cf1
      - uA
    * - Start-up to 1%
      - from the start of a 10 us supply ramp, low-power mode
-     - 15.1
+     - 15.2
      - 15.5
      - 16.2
      - us
@@ -188,7 +188,7 @@ Figures come from the sign-off run of .ci/run on a clean clone of commit 1132cf1
      - from the start of a 10 us ramp to 3.0 V, fast_hot, low-power mode
      -
      -
-     - 17.5
+     - 17.4
      - us
    * - vref within 0.5 mV after good rises
      - 10 us supply ramp, low-power mode

@@ -25,7 +25,7 @@ Every leaf (npn_array, ptat_loop, startup, gain_cells, filter, buffer, level_shi
 
 ## Results
 
-Every figure below is from `signoff run` in .ci/run on a clean clone of commit 1132cf1 on 2026-12-26, which passed in 632 s on 8 cores with 52.9 minutes of processor time (user 52.1 and system 0.8 minutes, as GNU time printed them; gelref OPEN, every other configuration PASS). In signoff/gelref.toml every bench of the whole reference simulates the extracted assembly (capacitance only, wiring between the leaves included), the loop-gain benches open the core at their break points on the extracted leaves and read each loop by double injection at the running operating point, and the benches' 1.2 V driver of fast is the kit's layout. The model, logic and flow rows come from their command benches. The rows from noise_drawn down come from the other configurations. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error to ready_valid and from noise_drawn down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.36 uA over the corners, all met). Each missed row stands in signoff/pending, so the verdict is SIGNOFF OPEN, not a sign-off. The figures are those of the run's values.csv files, put into the table by scripts/results.tcl.
+Every figure below is from `signoff run` in .ci/run on a clean clone of commit 3ecb502 on 2026-12-27, which passed in 590 s on 8 cores with 48.5 minutes of processor time (user 47.7 and system 0.8 minutes, as GNU time printed them; gelref OPEN, every other configuration PASS). In signoff/gelref.toml every bench of the whole reference simulates the extracted assembly (capacitance only, wiring between the leaves included), the loop-gain benches open the core at their break points on the extracted leaves and read each loop by double injection at the running operating point, and the benches' 1.2 V driver of fast is the kit's layout. The model, logic and flow rows come from their command benches. The rows from noise_drawn down come from the other configurations. tt is 3.3 V and 27 C, slow_cold is ss with worst-case passives and HBT at 3.0 V and -25 C, and fast_hot is ff with best-case passives and HBT at 3.6 V and 125 C. Rows from bit_error to ready_valid and from noise_drawn down are the project's own. Every bench also checks that the PTAT loop runs (Ib from 0.77 to 1.36 uA over the corners, all met). Each missed row stands in signoff/pending, so the verdict is SIGNOFF OPEN, not a sign-off. The figures are those of the run's values.csv files, put into the table by scripts/results.tcl.
 
 | row | limit | tt | slow_cold | fast_hot | view | status |
 |---|---|---|---|---|---|---|
@@ -34,47 +34,47 @@ Every figure below is from `signoff run` in .ci/run on a clean clone of commit 1
 | tc | at most 100 ppm/C | 38.1 ppm/C | 64.26 ppm/C | 23.44 ppm/C | extracted assembly | met |
 | tc_stretch | at most 40 ppm/C (stretch) | 38.1 ppm/C | 64.26 ppm/C | 23.44 ppm/C | extracted assembly | missed (stretch, gates nothing) |
 | vref_sigma | at most 20 mV at tt | 14.2 mV (40 samples) | (tt only) | (tt only) | extracted assembly | met |
-| line | at most 6 mV | 3.065 mV | 3.707 mV | 3.243 mV | extracted assembly | met |
+| line | at most 6 mV | 3.064 mV | 3.707 mV | 3.243 mV | extracted assembly | met |
 | noise | at most 400 uV rms at tt | 317.1 uV rms | (tt only) | (tt only) | extracted assembly | met |
 | settle_fast | at most 100 ns | 51.1 ns | 65.17 ns | 40.48 ns | extracted assembly | met |
-| settle_lp | at most 1000 ns | 557.5 ns | 684.9 ns | 469.7 ns | extracted assembly | met |
+| settle_lp | at most 1000 ns | 557.5 ns | 684.8 ns | 469.7 ns | extracted assembly | met |
 | idd_fast | at most 500 uA at tt | 340.3 uA | (tt only) | (tt only) | extracted assembly | met |
 | idd_lp | at most 60 uA at tt | 56.94 uA | (tt only) | (tt only) | extracted assembly | met |
 | psrr_stretch | at least 25 dB (stretch) | 31.17 dB | 32.42 dB | 30.66 dB | extracted assembly | met |
-| startup | at most 20 us, low-power mode | 15.55 us | 16.24 us | 15.11 us | extracted assembly | met |
-| startup_fast | at most 20 us, fast mode | 15.48 us | 16.13 us | 15.05 us | extracted assembly | met |
+| startup | at most 20 us, low-power mode | 15.55 us | 16.24 us | 15.16 us | extracted assembly | met |
+| startup_fast | at most 20 us, fast mode | 15.48 us | 16.14 us | 15.06 us | extracted assembly | met |
 | pm_buffer_fast | at least 50 deg | 76.88 deg | 78.44 deg | 75.03 deg | extracted leaves | met |
 | pm_buffer_lp | at least 50 deg | 84.48 deg | 85.1 deg | 83.64 deg | extracted leaves | met |
-| pm_bias | at least 50 deg | 61.41 deg | 61.34 deg | 62.37 deg | extracted leaves | met |
+| pm_bias | at least 50 deg | 61.42 deg | 61.35 deg | 62.38 deg | extracted leaves | met |
 | pm_gain | at least 50 deg | 70.15 deg | 73.97 deg | 62.65 deg | extracted leaves | met |
-| model_error | at most 2 mV | 0.4874 mV | 0.54 mV | 0.4594 mV | model against extracted assembly | met |
+| model_error | at most 2 mV | 0.4874 mV | 0.5394 mV | 0.4593 mV | model against extracted assembly | met |
 | logic_failures | at most 0 at tt | 0 | (tt only) | (tt only) | RTL and model in Icarus | met |
 | logic_reset | at most 0 at tt | 0 | (tt only) | (tt only) | RTL in Icarus | met |
 | flow_slack_slow | at least 0 ns at tt | 0.219 ns | (tt only) | (tt only) | routed netlist | met |
 | flow_slack_fast | at least 0 ns at tt | 0.064 ns | (tt only) | (tt only) | routed netlist | met |
 | flow_violations | at most 0 at tt | 0 | (tt only) | (tt only) | routed netlist | met |
-| bit_error | at most 0.5 mV | 0.03403 mV | 0.01857 mV | 0.03381 mV | extracted assembly | met |
-| good_valid | at most 1 %, low-power mode | 0.252 % | 0.2286 % | 0.04865 % | extracted assembly | met |
-| good_valid_fast_mode | at most 1 %, fast mode | 0.3165 % | 0.2739 % | 0.09632 % | extracted assembly | met |
-| good_valid_slow_ramp | at most 1 %, low-power mode | 0.2925 % | 0.1025 % | 0.493 % | extracted assembly | met |
+| bit_error | at most 0.5 mV | 0.03403 mV | 0.01856 mV | 0.03382 mV | extracted assembly | met |
+| good_valid | at most 1 %, low-power mode | 0.2502 % | 0.2286 % | 0.04888 % | extracted assembly | met |
+| good_valid_fast_mode | at most 1 %, fast mode | 0.3175 % | 0.2738 % | 0.09576 % | extracted assembly | met |
+| good_valid_slow_ramp | at most 1 %, low-power mode | 0.2924 % | 0.1025 % | 0.4915 % | extracted assembly | met |
 | switch_time | at most 2000 ns | 414.9 ns | 406.5 ns | 1040 ns | extracted assembly | met |
 | mode_kick | at most 1000 ns | 559.7 ns | 688.2 ns | 472 ns | extracted assembly | met |
 | npn_vd2_sigma | at most 1 mV at tt | 0.672 mV (40 samples) | (tt only) | (tt only) | extracted npn_array | met |
 | npn_dvd_sigma | at most 1.2 mV at tt | 0.7641 mV (40 samples) | (tt only) | (tt only) | extracted npn_array | met |
-| startup_hot_low | at most 20 us, fast_hot at 3.0 V, low-power mode |  |  | 17.46 us | extracted assembly | met |
-| good_valid_hot_low | at most 1 %, fast_hot at 3.0 V, low-power mode |  |  | 0.03372 % | extracted assembly | met |
-| good_valid_fast_ramp | at most 1 %, 1 us ramp, low-power mode | 0.2389 % | 0.2284 % | 0.04991 % | extracted assembly | met |
-| startup_fast_ramp | at most 20 us, 1 us ramp, low-power mode | 7.996 us | 9.937 us | 10.19 us | extracted assembly | met |
-| dip_recovery | at most 1 % | 0.03702 % | 0.01922 % | 0.02345 % | extracted assembly | met |
-| dip_good_falls | at most 0.1 V | 1.309 V | 1.258 V | 1.364 V | extracted assembly | missed, pending |
-| good_valid_dip | at most 1 % | 2.611 % | 2.698 % | 3.547 % | extracted assembly | missed, pending |
+| startup_hot_low | at most 20 us, fast_hot at 3.0 V, low-power mode |  |  | 17.45 us | extracted assembly | met |
+| good_valid_hot_low | at most 1 %, fast_hot at 3.0 V, low-power mode |  |  | 0.03378 % | extracted assembly | met |
+| good_valid_fast_ramp | at most 1 %, 1 us ramp, low-power mode | 0.2406 % | 0.2284 % | 0.04952 % | extracted assembly | met |
+| startup_fast_ramp | at most 20 us, 1 us ramp, low-power mode | 7.975 us | 9.935 us | 10.18 us | extracted assembly | met |
+| dip_recovery | at most 1 % | 0.04156 % | 0.01922 % | 0.02335 % | extracted assembly | met |
+| dip_good_falls | at most 0.1 V | 1.31 V | 1.259 V | 1.364 V | extracted assembly | missed, pending |
+| good_valid_dip | at most 1 % | 2.614 % | 2.7 % | 3.547 % | extracted assembly | missed, pending |
 | powerup_wait | at most 12 us | 3.887 us | 5.084 us | 0 us | extracted assembly | met |
 | ready_valid | at most 0.5 mV | 0.2002 mV | 0.1149 mV | 0.3409 mV | extracted assembly | met |
 | noise_drawn | at most 400 uV rms at tt | 317.1 uV rms | (tt only) | (tt only) | extracted assembly | met |
 | npn_ratio | 1 to 1.06 | 1.023 | 1.015 | 1.045 | extracted leaves | met |
 | filter_pole | 40 to 110 kHz | 58.75 kHz | 45.48 kHz | 59.28 kHz | extracted leaves | met |
-| ptat_pm | at least 50 deg | 61.41 deg | 61.34 deg | 62.37 deg | extracted leaves | met |
-| startup_drawn | at most 20 us | 15.66 us | 16.22 us | 15.26 us | extracted leaves | met |
+| ptat_pm | at least 50 deg | 61.42 deg | 61.35 deg | 62.38 deg | extracted leaves | met |
+| startup_drawn | at most 20 us | 15.69 us | 16.22 us | 15.26 us | extracted leaves | met |
 | cells_pm | at least 50 deg | 68.59 deg | 72.66 deg | 61.51 deg | extracted leaves | met |
 | buffer_pm | at least 60 deg | 77.6 deg | 79.04 deg | 75.87 deg | drawn buffer | met |
 | shift_delay | at most 10 ns | 7.053 ns | 8.799 ns | 6.589 ns | drawn level shifter | met |
@@ -83,7 +83,7 @@ Every figure below is from `signoff run` in .ci/run on a clean clone of commit 1
 | gain_overdrive_max | at most 1.3 V | 1.276 V | 1.272 V | 1.281 V | schematic | met |
 | saturation_margin | at least 0.05 V | 0.194 V | 0.2392 V | 0.1494 V | schematic | met |
 
-The psrr bench's first point, at zero supply before its ramp, converged at slow_cold only by ngspice's transient fallback, which signoff notes; the rejection is read 30 us later from the transient. The ten slowest runs of the CI run of commit 1132cf1 were the model bench at its three corners (194 to 196 s each), tc at its three corners (100 to 114 s), mode at its three corners (71 to 76 s) and main at tt (67 s), on a machine running eight of them at once; each time is from its run folder's files, from the deck's writing to the log's last line.
+The psrr bench's first point, at zero supply before its ramp, converged at slow_cold only by ngspice's transient fallback, which signoff notes; the rejection is read 30 us later from the transient. The slowest runs of the CI run of commit 3ecb502 were the model bench at its three corners (170 to 178 s each), tc at its three corners (96 to 106 s), main at slow_cold (61 s), pm_buffer at slow_cold (60 s), and mode at fast_hot, main at fast_hot and flow (59 s each), on a machine running eight of them at once; each time is from its run folder's files, from the deck's writing to the log's last line.
 
 ## Ports
 
