@@ -6,17 +6,17 @@ source [file join $root scripts layout_rules.tcl]
 set cases [file join $root tests cases]
 set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
-# runs a Magic script in a fresh folder and returns the folder
-proc draw {script {setup {}}} {
-    set folder [file join [temporaryDirectory] draw_[file rootname [file tail $script]]]
+# an empty folder for one test
+proc fresh {name} {
+    set folder [file join [temporaryDirectory] $name]
     file delete -force $folder
     file mkdir $folder
-    if {$setup ne {}} {
-        uplevel 1 [list set folder $folder]
-        uplevel 1 $setup
-    }
-    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$::magicrc' '$script' </dev/null >magic.log 2>&1"
     return $folder
+}
+
+# runs a Magic script from inside a folder, where it writes its GDS
+proc draw {folder script} {
+    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$::magicrc' '$script' </dev/null >magic.log 2>&1"
 }
 
 # rule -> count, for the rules that have markers
@@ -31,7 +31,8 @@ proc counts {markers} {
 }
 
 test rules-known {the runset finds the drawn known cases and nothing else} -body {
-    set folder [draw [file join $cases wide_lines.tcl]]
+    set folder [fresh draw_wide_lines]
+    draw $folder [file join $cases wide_lines.tcl]
     set markers [layout_rules::read_report \
         [layout_rules::run [file join $folder wide_lines.gds] $folder]]
     list [counts $markers] [lsort [dict get $markers M2.e]]
@@ -42,11 +43,12 @@ test rules-known {the runset finds the drawn known cases and nothing else} -body
 # the first marker is at unit (0, 0), a Q1 unit at the origin: between the riser's right edge
 # (x - 1.15) and the pad's left edge (x - 0.925), over y - 0.3 to y + 0.77
 test rules-npn-riser {the planted wide riser of the npn array gives one M2.e in each unit} -body {
-    set folder [draw layout/npn_array.tcl {
-        file mkdir [file join $folder layout]
-        file copy [file join $root layout npn_array.tcl] [file join $folder layout]
-        exec patch -d $folder -p1 -i [file join $root tests faults npn_riser_wide.patch]
-    }]
+    set folder [fresh draw_npn_array]
+    file mkdir [file join $folder layout]
+    file copy [file join $root layout npn_array.tcl] [file join $folder layout]
+    exec patch -d $folder -p1 -i [file join $root tests faults npn_riser_wide.patch]
+    # the patched copy, which writes build/layout/npn_array.gds inside the folder
+    draw $folder layout/npn_array.tcl
     set markers [layout_rules::read_report \
         [layout_rules::run [file join $folder build layout npn_array.gds] $folder]]
     list [counts $markers] [lindex [lsort -real -index 0 [lsort -real -index 1 [dict get $markers M2.e]]] 0]
